@@ -78,26 +78,46 @@ def trip_point(vdiff, decisions):
     if len(decisions) < 2 or not len(ones) or ones[0] == 0:
         raise CaptureError("the ramp never crossed the trip point from below")
     first = ones[0]
-    if np.any(np.diff(vdiff) < 0):
-        raise CaptureError("the ramp is not rising")
     return 0.5 * (vdiff[first - 1] + vdiff[first])
 
 
 def residual(capture, vdd, period):
-    """Trip point in mV from the strobes after calibration, and how many ramp steps it used."""
+    """Trip point in mV, from the strobes taken while the bench ramp rises after calibration."""
     time = capture["time"]
-    cal_low = np.nonzero(capture["cal"] < vdd / 2)[0]
     done = rising_edges(time, capture["cal_done"], vdd / 2)
-    if not len(done) or not len(cal_low):
+    if not len(done):
         raise CaptureError("calibration never finished")
+    ramp = capture["ramp"]
+    rising = np.nonzero((time > done[0])[1:] & (np.diff(ramp) > 0))[0]
+    if not len(rising):
+        raise CaptureError("the ramp never rises after calibration")
+    start, end = time[rising[0]], time[rising[-1] + 1]
     edges = rising_edges(time, capture["strobe"], vdd / 2)
-    edges = edges[(edges > done[0]) & (edges + period / 2 < time[-1])]
+    edges = edges[(edges > start) & (edges < end) & (edges + period < time[-1])]
     if len(edges) < 4:
-        raise CaptureError(f"only {len(edges)} strobes after calibration")
+        raise CaptureError(f"only {len(edges)} strobes on the ramp")
+    if np.any(np.diff(value_at(time, ramp, edges)) <= 0):
+        raise CaptureError("the ramp is not rising at every strobe")
     # The plates are read just before each strobe, and the latch just before the next rising edge.
     vdiff = value_at(time, capture["vdiff"], edges - 1e-9)
     decisions = value_at(time, capture["dec"], edges + period * 0.9) > vdd / 2
     return 1e3 * trip_point(vdiff, decisions)
+
+
+def calibration_cycles(capture, vdd):
+    """Rising clock edges from reset release up to and including the one that raised CAL_DONE."""
+    time = capture["time"]
+    release = rising_edges(time, capture["rst_n"], vdd / 2)
+    done = rising_edges(time, capture["cal_done"], vdd / 2)
+    if not len(release) or not len(done) or done[0] < release[-1]:
+        raise CaptureError("no reset release before CAL_DONE")
+    clock = rising_edges(time, capture["clk"], vdd / 2)
+    return int(np.count_nonzero((clock > release[-1]) & (clock < done[0])))
+
+
+def trim_code(capture, vdd):
+    """TRIM[7:0] at the end of the capture."""
+    return sum(int(capture[f"t{bit}"][-1] > vdd / 2) << bit for bit in range(8))
 
 
 # ------------------------------------------------------------------------------
@@ -155,8 +175,11 @@ def main(argv):
     vdd, period = corner_value("vdd"), 1 / corner_value("fclk")
     lsb = 2 * (corner_value("vrefp") - corner_value("vrefn")) / 1024
     if argv[1] == "trip":
-        capture = read_capture(path, ["time", "strobe", "dec", "cal", "cal_done", "vdiff"])
+        trims = [f"t{bit}" for bit in range(8)]
+        capture = read_capture(path, ["time", "clk", "rst_n", "strobe", "dec", "cal_done", "vdiff", "ramp", *trims])
         print(f"residual_mv = {residual(capture, vdd, period):.4f}")
+        print(f"cycles = {calibration_cycles(capture, vdd)}")
+        print(f"trim_code = {trim_code(capture, vdd)}")
         return
     bits = [f"d{bit}" for bit in range(10)]
     conversions = codes(read_capture(path, ["time", "valid", "vin", *bits]), vdd, period)

@@ -34,27 +34,45 @@ def run(tmp_path, mode, capture):
 # Trip point
 # ------------------------------------------------------------------------------
 
-def trip_capture(trip_mv, steps=40):
-    """Strobes every period after calibration, on a ramp from -2 to +2 mV."""
+def trip_capture(trip_mv, steps=40, trim=0x5A, cycles=3):
+    """Reset released half a cycle before an edge, CAL_DONE after `cycles` edges, then a ramp from -2 to +2 mV."""
     time = np.arange(0, (steps + 8) * PERIOD, 0.5e-9)
     clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
-    cal_done = np.where(time > 3.2 * PERIOD, VDD, 0.0)
-    cal = VDD - cal_done
+    rst_n = np.where(time > 0.5 * PERIOD, VDD, 0.0)
+    cal_done = np.where(time > (cycles + 0.02) * PERIOD, VDD, 0.0)
     strobe = np.where(time > 4 * PERIOD, clock, 0.0)
-    vdiff = -2e-3 + 4e-3 * np.clip((time - 4 * PERIOD) / (steps * PERIOD), 0, 1)
+    ramp = -2e-3 + 4e-3 * np.clip((time - 4 * PERIOD) / (steps * PERIOD), 0, 1)
+    # The plates sit 0.1 mV above the ideal ramp, as a kickback offset would put them.
+    vdiff = ramp + 1e-4
     # The decision taken at each rising edge holds until the next one.
     edge_time = np.floor(time / PERIOD) * PERIOD
-    held = -2e-3 + 4e-3 * np.clip((edge_time - 4 * PERIOD - 1e-9) / (steps * PERIOD), 0, 1)
+    held = -2e-3 + 4e-3 * np.clip((edge_time - 4 * PERIOD - 1e-9) / (steps * PERIOD), 0, 1) + 1e-4
     dec = np.where((held > trip_mv * 1e-3) & (time > 4 * PERIOD), VDD, 0.0)
-    return {"time": time, "strobe": strobe, "dec": dec, "cal": cal, "cal_done": cal_done, "vdiff": vdiff}
+    columns = {"time": time, "clk": clock, "rst_n": rst_n, "strobe": strobe, "dec": dec,
+               "cal_done": cal_done, "vdiff": vdiff, "ramp": ramp}
+    columns |= {f"t{bit}": np.full_like(time, VDD * ((trim >> bit) & 1)) for bit in range(8)}
+    return columns
 
 
 @pytest.mark.parametrize("trip_mv", [0.7, -1.3])
 def test_trip_point_is_found_with_its_sign(tmp_path, trip_mv):
     done = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(trip_mv)))
     assert done.returncode == 0, done.stderr
-    value = float(done.stdout.split("=")[1])
+    value = float(done.stdout.split("residual_mv =")[1].split()[0])
     assert abs(value - trip_mv) < 0.06
+
+
+def test_cycles_and_trim_code(tmp_path):
+    done = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(0.2, trim=0xB4, cycles=3)))
+    assert done.returncode == 0, done.stderr
+    assert "cycles = 3" in done.stdout
+    assert "trim_code = 180" in done.stdout
+
+
+def test_falling_ramp_fails(tmp_path):
+    columns = trip_capture(0.2)
+    columns["ramp"] = -columns["ramp"]
+    assert run(tmp_path, "trip", write(tmp_path / "capture.txt", columns)).returncode != 0
 
 
 def test_trip_point_between_last_zero_and_first_one():
