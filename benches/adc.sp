@@ -11,9 +11,9 @@ nagcalsar adc bench: calibration, five DC inputs and power
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Calibration ends 61 cycles after reset release, and conversion n then holds
-* cycles 63 + 16 n to 78 + 16 n. Each new input arrives in the compare phase
-* of the conversion before, while both samplers are open.
+* CAL_DONE rises on the 61st clock edge after reset release, and conversion n
+* takes the 16 cycles from edge 62 + 16 n. Each new input arrives in the
+* compare phase of the conversion before, while both sampling switches are off.
 
 .param period   = {1/fclk}
 .param trelease = {1.5*period}
@@ -36,7 +36,7 @@ RREFN   REFN_SOURCE VREFN 10
 VCMS    CM_SOURCE 0 {vcm}
 RCM     CM_SOURCE VCM 10
 
-VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
 RCLOCK  CLOCK_SOURCE CLK 50
 VRESET  RESET_SOURCE 0 PWL(0 0 {trelease - 0.5n} 0 {trelease + 0.5n} {vdd})
 RRESET  RESET_SOURCE RST_N 50

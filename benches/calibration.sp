@@ -33,7 +33,7 @@ RSUPPLY SUPPLY VDD 1
 VCMS    CM_SOURCE 0 {vcm}
 RCM     CM_SOURCE VCM 10
 
-VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
 RCLOCK  CLOCK_SOURCE CLK 50
 VRESET  RESET_SOURCE 0 PWL(0 0 {trelease - 0.5n} 0 {trelease + 0.5n} {vdd})
 RRESET  RESET_SOURCE RST_N 50

@@ -18,7 +18,7 @@ nagcalsar ripple bench: mid-scale code under supply ripple
 .param period   = {1/fclk}
 .param trelease = {1.5*period}
 .param tfirst   = {trelease + 62.5*period}
-.param tripple  = {tfirst + 31*period}
+.param tripple  = {tfirst + 30.5*period}
 .param tstop    = {tfirst + 10*16*period + 2*period}
 .csparam period = {period}
 
@@ -39,7 +39,7 @@ RREFN   REFN_SOURCE VREFN 10
 VCMS    CM_SOURCE 0 {vcm}
 RCM     CM_SOURCE VCM 10
 
-VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
 RCLOCK  CLOCK_SOURCE CLK 50
 VRESET  RESET_SOURCE 0 PWL(0 0 {trelease - 0.5n} 0 {trelease + 0.5n} {vdd})
 RRESET  RESET_SOURCE RST_N 50
