@@ -11,7 +11,7 @@ sampler bench: oxide stress, on-resistance and held-sample distortion
 * Timing and levels
 * ------------------------------------------------------------------------------
 * Sample k is held from k*period - tread - thigh to k*period - tread and read
-* at k*period. Samples 2 to 9 alternate full-scale steps, 10 to 14 ramp the
+* at k*period. Samples 3 to 9 alternate full-scale steps, 10 to 14 ramp the
 * input for the on-resistance, 15 to 46 carry the sine.
 
 .param period   = {16/fclk}
@@ -121,93 +121,122 @@ XCSUMP  TOPP 0 cap_cmim w=101.8u l=101.8u
 XCSUMN  TOPN 0 cap_cmim w=101.8u l=101.8u
 
 .save time v(inp) v(inn) v(outp) v(outn) v(sample) v(vdd) i(vsensep) i(vsensen)
-.save v(xp.gate) v(xp.boost) v(xp.bottom) v(xp.topg) v(xp.mid)
-.save v(xp.sample_b1) v(xp.sample_d) v(xp.sample_b3)
-.save v(xn.gate) v(xn.boost) v(xn.bottom) v(xn.topg) v(xn.mid)
-.save v(xn.sample_b1) v(xn.sample_d) v(xn.sample_b3)
+.save v(xp.gate) v(xp.boost) v(xp.bottom) v(xp.topg) v(xp.mid) v(xp.discharge)
+.save v(xp.sample_b1) v(xp.sample_d) v(xp.sample_b3) v(xp.sample_slow) v(xp.sample_slow_b)
+.save v(xn.gate) v(xn.boost) v(xn.bottom) v(xn.topg) v(xn.mid) v(xn.discharge)
+.save v(xn.sample_b1) v(xn.sample_d) v(xn.sample_b3) v(xn.sample_slow) v(xn.sample_slow_b)
 
 .control
+echo > sampler_held.txt
 tran $&period $&tstop 0 1n
 
 * ------------------------------------------------------------------------------
 * Oxide and drain-source stress over the whole run
 * ------------------------------------------------------------------------------
+* Every MOS of one sampler is listed as drain, gate, source and bulk. The three
+* NMOS devices on the boosted gate have an inverted channel whenever the gate
+* is above VDD, so their oxide sees the gate to channel voltage, which is
+* bounded by gate to drain and gate to source. Their gate to bulk counts only
+* while the gate is less than 0.45 V above the lower channel terminal. A vector
+* that is missing leaves the tally short, and then no figure is printed.
+
+set plain = ( sample_b1 sample vss vss   sample_b1 sample vdd vdd
++ sample_d sample_b1 vss vss   sample_d sample_b1 vdd vdd
++ sample_b3 sample_d vss vss   sample_b3 sample_d vdd vdd
++ sample_slow sample_b3 vss vss   sample_slow sample_b3 vdd vdd
++ sample_slow_b sample_slow vss vss   sample_slow_b sample_slow vdd vdd
++ boost gate vdd boost   bottom sample_b1 vss vss   bottom sample_slow_b vss vss
++ gate topg boost boost   topg sample_d vdd vdd   topg sample_d bottom vss
++ gate vdd mid vss   mid sample_b3 discharge vss   discharge sample_b1 vss vss )
+set boosted = ( vin gate vout vss   vin gate bottom vss   topg gate bottom vss )
+set nodes = ( gate boost bottom topg mid discharge sample_b1 sample_d sample_b3 sample_slow sample_slow_b )
+set sides = ( xp inp outp   xn inn outn )
+let devices = 22
 
 define worst(a, b) (a + b + abs(a - b))/2
+define least(a, b) (a + b - abs(a - b))/2
 let oxide = 0
 let drain = 0
-let clock = v(sample)
-let supply = v(vdd)
-foreach side xp xn
-  if $side eq xp
-    let vin = v(inp)
-    let vout = v(outp)
-  else
-    let vin = v(inn)
-    let vout = v(outn)
+let tally = 0
+let n_vss = 0*time
+let n_vdd = v(vdd)
+let n_sample = v(sample)
+
+let j = 1
+while j le $#sides
+  set side = $sides[$&j]
+  let j = j + 1
+  unlet n_vin n_vout
+  let n_vin = v($sides[$&j])
+  let j = j + 1
+  let n_vout = v($sides[$&j])
+  let j = j + 1
+  let tally = tally + 1 + 0*length(n_vin)*length(n_vout)*length(n_vdd)*length(n_sample)
+  foreach node $nodes
+    unlet n_$node
+    let n_$node = v({$side}.$node)
+    let tally = tally + 1 + 0*length(n_$node)
   end
-  let gate = v($side.gate)
-  let boost = v($side.boost)
-  let bottom = v($side.bottom)
-  let topg = v($side.topg)
-  let mid = v($side.mid)
-  let b1 = v($side.sample_b1)
-  let delayed = v($side.sample_d)
-  let b3 = v($side.sample_b3)
 
-  * gate to channel ends, every device
-  let oxide = worst(oxide, vecmax(abs(clock - b1)))
-  let oxide = worst(oxide, vecmax(abs(clock - supply)))
-  let oxide = worst(oxide, vecmax(abs(clock)))
-  let oxide = worst(oxide, vecmax(abs(b1 - delayed)))
-  let oxide = worst(oxide, vecmax(abs(b1 - supply)))
-  let oxide = worst(oxide, vecmax(abs(b1)))
-  let oxide = worst(oxide, vecmax(abs(delayed - b3)))
-  let oxide = worst(oxide, vecmax(abs(delayed - supply)))
-  let oxide = worst(oxide, vecmax(abs(delayed)))
-  let oxide = worst(oxide, vecmax(abs(gate - boost)))
-  let oxide = worst(oxide, vecmax(abs(gate - supply)))
-  let oxide = worst(oxide, vecmax(abs(b1 - bottom)))
-  let oxide = worst(oxide, vecmax(abs(topg - gate)))
-  let oxide = worst(oxide, vecmax(abs(topg - boost)))
-  let oxide = worst(oxide, vecmax(abs(delayed - topg)))
-  let oxide = worst(oxide, vecmax(abs(delayed - bottom)))
-  let oxide = worst(oxide, vecmax(abs(gate - topg)))
-  let oxide = worst(oxide, vecmax(abs(gate - bottom)))
-  let oxide = worst(oxide, vecmax(abs(gate - vin)))
-  let oxide = worst(oxide, vecmax(abs(gate - vout)))
-  let oxide = worst(oxide, vecmax(abs(supply - gate)))
-  let oxide = worst(oxide, vecmax(abs(supply - mid)))
-  let oxide = worst(oxide, vecmax(abs(b3 - mid)))
-  let oxide = worst(oxide, vecmax(abs(b3)))
+  let k = 1
+  while k le $#plain
+    set drain_node = $plain[$&k]
+    let k = k + 1
+    set gate_node = $plain[$&k]
+    let k = k + 1
+    set source_node = $plain[$&k]
+    let k = k + 1
+    set bulk_node = $plain[$&k]
+    let k = k + 1
+    unlet gd gs gb ds
+    let gd = vecmax(abs(n_$gate_node - n_$drain_node))
+    let gs = vecmax(abs(n_$gate_node - n_$source_node))
+    let gb = vecmax(abs(n_$gate_node - n_$bulk_node))
+    let ds = vecmax(abs(n_$drain_node - n_$source_node))
+    let oxide = worst(oxide, worst(gd, worst(gs, gb)))
+    let drain = worst(drain, ds)
+    let tally = tally + 1 + 0*(gd + gs + gb + ds)
+  end
 
-  * drain to source, every device
-  let drain = worst(drain, vecmax(abs(b1)))
-  let drain = worst(drain, vecmax(abs(supply - b1)))
-  let drain = worst(drain, vecmax(abs(delayed)))
-  let drain = worst(drain, vecmax(abs(supply - delayed)))
-  let drain = worst(drain, vecmax(abs(b3)))
-  let drain = worst(drain, vecmax(abs(supply - b3)))
-  let drain = worst(drain, vecmax(abs(boost - supply)))
-  let drain = worst(drain, vecmax(abs(bottom)))
-  let drain = worst(drain, vecmax(abs(gate - boost)))
-  let drain = worst(drain, vecmax(abs(topg - supply)))
-  let drain = worst(drain, vecmax(abs(topg - bottom)))
-  let drain = worst(drain, vecmax(abs(vin - bottom)))
-  let drain = worst(drain, vecmax(abs(gate - mid)))
-  let drain = worst(drain, vecmax(abs(mid)))
-  let drain = worst(drain, vecmax(abs(vin - vout)))
+  let k = 1
+  while k le $#boosted
+    set drain_node = $boosted[$&k]
+    let k = k + 1
+    set gate_node = $boosted[$&k]
+    let k = k + 1
+    set source_node = $boosted[$&k]
+    let k = k + 1
+    set bulk_node = $boosted[$&k]
+    let k = k + 1
+    unlet gd gs gb ds
+    let gd = vecmax(abs(n_$gate_node - n_$drain_node))
+    let gs = vecmax(abs(n_$gate_node - n_$source_node))
+    let overdrive = n_$gate_node - least(n_$drain_node, n_$source_node)
+    let gb = vecmax(abs(n_$gate_node - n_$bulk_node) * (overdrive lt 0.45))
+    let ds = vecmax(abs(n_$drain_node - n_$source_node))
+    let oxide = worst(oxide, worst(gd, worst(gs, gb)))
+    let drain = worst(drain, ds)
+    let tally = tally + 1 + 0*(gd + gs + gb + ds)
+  end
 end
-echo "oxide_max_v = $&oxide"
-echo "vds_max_v = $&drain"
+
+let expected = $#sides/3*(1 + $#nodes + devices)
+let listed = $#plain/4 + $#boosted/4
+if tally eq expected and listed eq devices
+  echo "oxide_max_v = $&oxide"
+  echo "vds_max_v = $&drain"
+else
+  echo "error: stress tally $&tally of $&expected, $&listed devices listed"
+end
 
 * ------------------------------------------------------------------------------
 * On-resistance in the ramp windows
 * ------------------------------------------------------------------------------
 * Inside each window the input ramps steadily, so the switch carries a known
-* Csum current; the first 60 ns after the window opens are left out.
+* Csum current. The first 60 ns after the window opens are left out. A window
+* without points or without current prints no figure.
 
-let window = time * 0
+let window = 0*time
 let k = 10
 while k le 14
   let opens = k*period - tread - thigh + 60n
@@ -215,23 +244,37 @@ while k le 14
   let window = window + (time ge opens) * (time le closes)
   let k = k + 1
 end
+unlet ron
 let ronp = window * abs(v(inp) - v(outp)) / (abs(i(vsensep)) + 1 - window)
 let ronn = window * abs(v(inn) - v(outn)) / (abs(i(vsensen)) + 1 - window)
 let ron = worst(vecmax(ronp), vecmax(ronn))
-echo "ron_max_ohm = $&ron"
+let points = mean(window)*length(window)
+let current = least(vecmin(abs(i(vsensep)) + 1 - window), vecmin(abs(i(vsensen)) + 1 - window))
+if points gt 500 and current gt 5e-6 and length(ron) eq 1
+  echo "ron_max_ohm = $&ron"
+else
+  echo "error: ramp windows hold $&points points and $&current A"
+end
 
 * ------------------------------------------------------------------------------
 * Held differential samples for the distortion script
 * ------------------------------------------------------------------------------
+* After linearize, point k lies at k*period, 30 ns into the hold of sample k.
+* The record is emptied before the run, so a failed run leaves no old record.
 
 linearize v(outp) v(outn)
 let held = v(outp) - v(outn)
-echo "sample held_v" > sampler_held.txt
-let k = 15
-while k le 46
-  let value = held[k]
-  echo "$&k $&value" >> sampler_held.txt
-  let k = k + 1
+let slip = abs(time[46] - 46*period)
+if slip lt 1e-12
+  echo "sample held_v" > sampler_held.txt
+  let k = 15
+  while k le 46
+    let value = held[k]
+    echo "$&k $&value" >> sampler_held.txt
+    let k = k + 1
+  end
+else
+  echo "error: linearized time is off by $&slip s"
 end
 .endc
 
