@@ -5,7 +5,7 @@
 COSIM_DIR     = build/cosim
 COSIM_SOURCES = benches/cosim/sar_sequencer_cosim.sv rtl/sar_sequencer.sv
 
-.PHONY: all cosim adc test clean
+.PHONY: all setup cosim adc test clean
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -32,6 +32,10 @@ $(COSIM_DIR)/sar_sequencer_cosim.so: $(COSIM_SOURCES)
 # ------------------------------------------------------------------------------
 # adc converts the five DC inputs on the whole circuit at tt and prints the
 # codes. test is what CI runs. signoff exits non-zero on SIGNOFF FAIL.
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(MAKE) cosim
 
 adc: cosim
 	signoff sim signoff/nagcalsar.toml adc --corner tt
