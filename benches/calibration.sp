@@ -81,7 +81,7 @@ XBT3 TR3 TRIM3 VDD 0 sg13g2_buf_1
 XBT2 TR2 TRIM2 VDD 0 sg13g2_buf_1
 XBT1 TR1 TRIM1 VDD 0 sg13g2_buf_1
 XBT0 TR0 TRIM0 VDD 0 sg13g2_buf_1
-XWK  STROBE_BUF 0 cparasitic c=8f
+CWK  STROBE_BUF 0 8f           $ estimated wire load of the strobe route
 
 .save v(ramp_p) v(ramp_n) v(clk) v(rst_n) v(strobe) v(dec) v(cal) v(cal_done) v(topp) v(topn)
 .save v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

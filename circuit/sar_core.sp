@@ -77,11 +77,11 @@ XCCM VCM   VSS cap_cmim w=60u  l=60u
 * Wire loads
 * ------------------------------------------------------------------------------
 
-XWP8 LP8 VSS cparasitic c=15f          $ route to both cdacs
-XWN8 LN8 VSS cparasitic c=15f
-XWP7 LP7 VSS cparasitic c=15f          $ route to both cdacs
-XWN7 LN7 VSS cparasitic c=15f
-XWS SAMPLE_BUF VSS cparasitic c=10f
-XWK STROBE_BUF VSS cparasitic c=8f
+CWP8 LP8 VSS 15f          $ route to both cdacs
+CWN8 LN8 VSS 15f          $ route to both cdacs
+CWP7 LP7 VSS 15f          $ route to both cdacs
+CWN7 LN7 VSS 15f          $ route to both cdacs
+CWS SAMPLE_BUF VSS 10f         $ route to both samplers
+CWK STROBE_BUF VSS 8f          $ route to the comparator
 
 .ends sar_core
