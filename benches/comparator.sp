@@ -34,13 +34,13 @@ setplot const
 * ends of the range; rows 4 to 6 the neighbours that give the middle and end
 * steps (127-128, 254-255, 0-1).
 let ntrip = 7
-let code  = vector(ntrip)
-let hist  = vector(ntrip)
-let ref   = vector(ntrip)
-let dlo   = vector(ntrip)
-let dhi   = vector(ntrip)
-let nbis  = vector(ntrip)
-let trip  = vector(ntrip)
+let code  = 0*vector(ntrip)
+let hist  = 0*vector(ntrip)
+let ref   = 0*vector(ntrip)
+let dlo   = 0*vector(ntrip)
+let dhi   = 0*vector(ntrip)
+let nbis  = 0*vector(ntrip)
+let trip  = 0*vector(ntrip)
 *   reset code, after a one: -150 mV to +150 mV in 14 steps, 18 uV
 let code[0] = 128
 let hist[0] = 1

@@ -28,17 +28,17 @@ setplot const
 
 * ---- rows: code, CAL, supply, bracket ---------------------------------------
 * A bracket is [centre + dlo, centre + dhi], the centre being the trip of row
-* ref (or zero for ref = -1) plus shift; the resolution is its span / 2^nbis.
+* ref (or zero for ref = -1) plus tshift (a shift); the resolution is its span / 2^nbis.
 let ntrip = 10
-let code  = vector(ntrip)
-let calin = vector(ntrip)
-let vsup  = vector(ntrip)
-let ref   = vector(ntrip)
-let shift = vector(ntrip)
-let dlo   = vector(ntrip)
-let dhi   = vector(ntrip)
-let nbis  = vector(ntrip)
-let trip  = vector(ntrip)
+let code  = 0*vector(ntrip)
+let calin = 0*vector(ntrip)
+let vsup  = 0*vector(ntrip)
+let ref   = 0*vector(ntrip)
+let tshift = 0*vector(ntrip)
+let dlo   = 0*vector(ntrip)
+let dhi   = 0*vector(ntrip)
+let nbis  = 0*vector(ntrip)
+let trip  = 0*vector(ntrip)
 let vsup  = vsup + vddnom
 *   0: reset code, -150 mV to +150 mV in 14 steps
 let code[0] = 128
@@ -82,10 +82,10 @@ while i < 10
   let nbis[i] = 12
   let i = i + 1
 end
-let shift[6] = 30m
-let shift[7] = 30m
-let shift[8] = -30m
-let shift[9] = -30m
+let tshift[6] = 30m
+let tshift[7] = 30m
+let tshift[8] = -30m
+let tshift[9] = -30m
 
 let i = 0
 while i < ntrip
@@ -126,7 +126,7 @@ while i < ntrip
   let sup = vsup[i]
   alter vsupply dc = $&sup
   alter vh dc = 20m
-  let centre = shift[i]
+  let centre = tshift[i]
   let r = ref[i]
   if r >= 0
     let centre = centre + trip[r]
@@ -151,6 +151,9 @@ while i < ntrip
     let n = n + 1
   end
   let trip[i] = (lo + hi)/2
+  let tmv = 1e3*trip[i]
+  let cc = code[i]
+  echo "row $&i code $&cc trip $&tmv mV"
   let i = i + 1
 end
 
