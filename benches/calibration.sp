@@ -42,12 +42,12 @@ RRESET  RESET_SOURCE RST_N 50
 * Plates on Csum, ramped after calibration
 * ------------------------------------------------------------------------------
 * Each bottom plate carries half the ramp, which runs from -6 mV to +6 mV
-* differential at about 0.12 mV per strobe. The first step to -6 mV is taken
-* in the settling wait, while the plates are still shorted.
+* differential at about 0.12 mV per strobe. The step to -6 mV is taken after
+* calibration, when the shorting network has let the top plates go, because a
+* step taken while they are shorted never reaches them.
 
-.param tstep = {trelease + 4*period}
-VRAMPP  RAMP_P 0 PWL(0 0 {tstep} 0 {tstep + 5n} {-rampspan/4} {tramp} {-rampspan/4} {tstop} {rampspan/4})
-VRAMPN  RAMP_N 0 PWL(0 0 {tstep} 0 {tstep + 5n} {rampspan/4} {tramp} {rampspan/4} {tstop} {-rampspan/4})
+VRAMPP  RAMP_P 0 PWL(0 0 {tramp} 0 {tramp + 5n} {-rampspan/4} {tstop} {rampspan/4})
+VRAMPN  RAMP_N 0 PWL(0 0 {tramp} 0 {tramp + 5n} {rampspan/4} {tstop} {-rampspan/4})
 RRAMPP  RAMP_P BOTTOM_P 50
 RRAMPN  RAMP_N BOTTOM_N 50
 XCSUMP  TOPP BOTTOM_P cap_cmim w=101.8u l=101.8u

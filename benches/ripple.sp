@@ -6,7 +6,10 @@ nagcalsar ripple bench: mid-scale code under supply ripple
 .include circuit/sar_core.sp
 .include benches/sequencer.sp
 
-.options method=gear reltol=1e-4
+* The top plates and the trim banks' floating plates have no DC path while
+* their switches are off, so the operating point fails without a shunt. At
+* 1 TOhm their time constant is milliseconds, far beyond a conversion.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Timing

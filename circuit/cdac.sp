@@ -87,10 +87,10 @@ XDB1 UPB1 BB1 VREFP VREFN VDD VSS cdac_driver wn=0.3u wp=0.6u
 XDB0 UPB0 BB0 VREFP VREFN VDD VSS cdac_driver wn=0.3u wp=0.6u
 
 * wire loads
-XWT  TOP VSS cparasitic c=12f     $ top-plate route to sampler and comparator
-XWA8 BA8 VSS cparasitic c=20f     $ long bottom-plate straps of the MSBs
-XWB8 BB8 VSS cparasitic c=20f
-XWA7 BA7 VSS cparasitic c=10f
-XWB7 BB7 VSS cparasitic c=10f
+CWT  TOP VSS 12f $ top-plate route to sampler and comparator
+CWA8 BA8 VSS 20f $ long bottom-plate straps of the MSBs
+CWB8 BB8 VSS 20f $ mirror of CWA8
+CWA7 BA7 VSS 10f $ half the MSB strap
+CWB7 BB7 VSS 10f $ half the MSB strap
 
 .ends cdac

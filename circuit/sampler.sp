@@ -66,8 +66,8 @@ XMS   VIN GATE VOUT VSS sg13_lv_nmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.8
 * Wire loads
 * ------------------------------------------------------------------------------
 
-XWG   GATE   VSS cparasitic c=10f $ gate strap along the switch fingers
-XWB   BOTTOM VSS cparasitic c=10f
-XWT   BOOST  VSS cparasitic c=5f
+CWG   GATE   VSS 10f $ gate strap along the switch fingers
+CWB   BOTTOM VSS 10f $ bottom plate and its switch drains
+CWT   BOOST  VSS 5f  $ boost plate to the gate drive
 
 .ends sampler

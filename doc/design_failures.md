@@ -16,3 +16,81 @@ another order.
 vlnggen names its library after the first `.v` source, so the `.sv` sources
 gave a hidden file named `.so`. The Makefile renames it, and a failed vlnggen
 run stops make at that step.
+
+## 3 Sampler bottom plate pulled below ground
+
+The first sampler released the boost capacitor's bottom plate on the same edge
+that connected the boost capacitor to the gate. The floating plate shared the
+boost charge with its own parasitics and went below ground, which forward
+biased its junctions and lowered the boosted gate. The bottom plate is now held
+on ground until the slow SAMPLE_SLOW_B edge, after the gate has charged.
+
+## 4 Sampler delay node below ground
+
+The slow node that sets the release delay was kicked below ground by the gate
+charge of the inverter that drives it. A short-channel NMOS with a weak
+long-channel PMOS pull-up now drives it, and the 37 fF capacitor on the node
+sets the delay.
+
+## 5 Sampler protection device overstressed
+
+Discharging the boosted gate directly put nearly the whole boosted voltage
+across the discharge path. On a falling SAMPLE the bottom plate is now grounded
+first, which brings the gate down to about VDD, and only then does the
+discharge switch turn on behind the protection device, whose gate at VDD holds
+its source below VDD.
+
+## 6 Sampler switch too narrow at ss_cold
+
+The first 10 um switch left too little margin in on-resistance and tracking
+distortion at ss_cold. It was widened to 15 um (86 Ohm at ss_cold, from the
+device's sizing comment), and the boost capacitor keeps the gate 0.96 VDD
+above the input.
+
+## 7 Bench figures from partial data
+
+An early sampler bench summed the oxide stress over the device vectors it
+found, so a missing vector gave a low figure instead of none, and the
+distortion script could read the record of an earlier run. The stress tally
+now prints no figure when a vector is missing, and the record is emptied
+before each run.
+
+## 8 Trim bank switches clamped below ground
+
+The first trim bank switched the unit capacitors' bottom plates to ground
+through NMOS switches. The floating plates of the units that were switched off
+followed the latch output down and were clamped by the switches' junctions
+below ground, which gave about -9 mV of systematic offset, 6 mV of history and
+a nonlinear trim over ±300 mV. The switches are now PMOS to VDD, where the
+floating plates sit near VDD and no junction conducts.
+
+## 9 Trim 4.5 times too strong
+
+The first coupling and fixed capacitors of the trim bank gave a step of about
+3 mV, more than twice the step limit. The coupling capacitor was reduced to
+about 500 fF and a 300 fF capacitor from the bank node to ground was added,
+which brought the step to 0.6 to 0.75 mV and the range to about ±80 mV at tt.
+
+## 10 Trim step ratio set by switch junctions
+
+With one minimum switch per bit, the off junction of the large switches left
+a residual capacitance that did not scale with the bit weight, so the steps at
+the major carry differed from those at the ends. Each bit's switch is now
+2^k unit switches in parallel (one device with 2^k fingers), so the residual
+scales with the weight and the step ratio is about 1.25.
+
+## 11 Comparator bench too slow
+
+The first comparator bench ran 19 bisections with a fine time step, which took
+longer than its share of the CI time at three corners with mismatch samples.
+It was split into a lean comparator bench of seven bisections at a 0.5 ns time
+step (the trip point did not move between 0.25 and 0.5 ns) and a separate trim
+bench for the centring unit and the supply sensitivity.
+
+## 12 Trim bench rows on the wrong supply
+
+The trim bench first reported a centring shift of 3 V. Its row tables were
+built with ngspice's vector(n), which holds 0 to n-1 rather than zeros, so
+rows without an explicit setting ran at supplies of 2.2 V and more. Every
+table is now zeroed before its rows are filled, and each row's trip point is
+echoed to the log.
