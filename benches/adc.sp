@@ -32,6 +32,9 @@ nagcalsar adc bench: calibration, five DC inputs and power
 
 VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 1
+* The 2 pF keeps the time step from stalling on the supply node when the
+* latch fires. Its 2 ps time constant with the 1 Ohm source changes nothing else.
+CSUPPLY VDD     0 2p
 VREFPS  REFP_SOURCE 0 {vrefp}
 RREFP   REFP_SOURCE VREFP 10
 VREFNS  REFN_SOURCE 0 {vrefn}

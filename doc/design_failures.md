@@ -94,3 +94,12 @@ built with ngspice's vector(n), which holds 0 to n-1 rather than zeros, so
 rows without an explicit setting ran at supplies of 2.2 V and more. Every
 table is now zeroed before its rows are filled, and each row's trip point is
 echoed to the log.
+
+## 13 Time step stalled at ff_hot
+
+One bisection transient of the comparator bench at ff_hot stopped with
+"timestep too small" on the supply node as the latch fired, which voids the
+run. The supply node had no capacitance of its own behind the 1 Ohm source. A
+2 pF capacitor across the supply pins of each bench removes the stall, and
+with its 2 ps time constant it changes no figure. The ff_hot figures with it
+and with tighter tolerances instead agreed within 0.4 mV.
