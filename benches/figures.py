@@ -184,7 +184,8 @@ def main(argv):
     bits = [f"d{bit}" for bit in range(10)]
     conversions = codes(read_capture(path, ["time", "valid", "vin", *bits]), vdd, period)
     for number, (vin, code) in enumerate(conversions):
-        print(f"conversion {number}: input {vin * 1e3:+.2f} mV, code {code}")
+        print(f"input_{number}_mv = {vin * 1e3:.2f}")
+        print(f"code_{number} = {code}")
     wanted = 5 if argv[1] == "dc" else 10
     if len(conversions) < wanted:
         raise CaptureError(f"{len(conversions)} conversions, not {wanted}")

@@ -5,11 +5,13 @@ nagcalsar design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by reading and arithmetic. A second review of the plan
-added the cases C1 to C4. The table below gives each failing case, its
-severity, the fix and the test or run that covers it. "Covered" means that the
-named run is in CI now; "waits" names the work that will cover it.
+The review of the plan found the cases R1 to R11 by reading and arithmetic,
+before any circuit was built. A second review of the plan, also done by
+reading, added the cases C1 to C4, each of which was then run on the
+schematic at tt. The table below gives each case, its severity, the fix and
+the test or run that covers it. "Covered" means that the named bench is in CI
+now and runs at every corner its row names, on the schematic. "Waits" names
+the work that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +37,9 @@ named run is in CI now; "waits" names the work that will cover it.
      - serious
      - Centring unit of one bank LSB on the complementary bank while CAL is
        high, removed at release. Largest step at most 1.4 mV.
-     - Covered by the calibration bench (residual_mv, 3 corners x 10 seeds)
-       and the comparator bench (step_max_mv, centring_mv).
+     - Covered by the calibration bench (residual_mv, 3 corners x 10 seeds),
+       the comparator bench (step_max_mv) and the trim bench (centring_mv,
+       -0.28 mV at tt against a step of 0.62 mV).
    * - R3
      - Six trim bits could not give both range and step, because ID/gm of a
        short input pair collapses at ss_cold.
@@ -103,10 +106,12 @@ named run is in CI now; "waits" names the work that will cover it.
      - The ripple row runs on a matched comparator, whose trim is near
        mid-scale, so it cannot see the supply sensitivity of a large trim.
      - serious
-     - The comparator bench measures the trip point's change with VDD at
-       the codes that cancel offsets of +30 mV and -30 mV.
-     - Comparator bench (trim_supply_mv_per_v), held to 12 mV/V by a row of
-       the project's own configuration.
+     - The trim bench measures the trip point's change between vdd_min and
+       vdd_max at the codes that cancel offsets of +30 mV and -30 mV.
+     - Trim bench (trim_supply_mv_per_v), held to 12 mV/V by the row
+       trim_supply of the project's own configuration. The case held: the
+       first comparator moved a 30 mV trim by 23 mV/V at tt.
+       TRIM_SUPPLY_STATUS
    * - C2
      - A one-cycle reset during operation starts calibration with the top
        plates still apart.
@@ -114,19 +119,24 @@ named run is in CI now; "waits" names the work that will cover it.
      - The sequencer waits 10 cycles after reset release before the first
        trial, so settling does not count on reset time. CAL_DONE comes 61
        cycles after release.
-     - Calibration bench, which starts from plates 0.9 V apart with a
-       one-cycle reset.
+     - Covered by the calibration bench, which starts from plates 0.9 V apart
+       with a one-cycle reset (61 cycles to CAL_DONE and a residual of
+       -0.08 mV at tt). The case held for the plan, which counted reset time
+       in the settling budget.
    * - C3
      - A fast gate boost overstresses the switch oxide on the top-plate side
        after a full-scale step.
      - serious
      - The gate's turn-on is slowed so that the top plate follows.
-     - Sampler bench with alternating full-scale inputs, gate voltage
-       measured to both switch terminals (oxide_max_v).
+     - Covered by the sampler bench, whose samples 3 to 9 alternate
+       full-scale steps, with the gate voltage measured to both switch
+       terminals (oxide_max_v, 1.49 V at tt). The case held for a fast
+       boost.
    * - C4
      - A NAND latch behind the output inverters is forced high by the two
        lows of reset and loses a 0 decision.
      - serious
      - Cross-coupled NOR gates after the inverters.
-     - Comparator bench (hold_errors), held to 0 by a row of the project's
-       own configuration.
+     - Covered by the comparator bench (hold_errors), held to 0 by the row
+       decision_hold of the project's own configuration. The case held for
+       the plan's NAND latch.
