@@ -109,9 +109,12 @@ the work that will cover it.
      - The trim bench measures the trip point's change between vdd_min and
        vdd_max at the codes that cancel offsets of +30 mV and -30 mV.
      - Trim bench (trim_supply_mv_per_v), held to 12 mV/V by the row
-       trim_supply of the project's own configuration. The case held: the
-       first comparator moved a 30 mV trim by 23 mV/V at tt.
-       TRIM_SUPPLY_STATUS
+       trim_supply of the project's own configuration. The case held and
+       is still open: the comparator moves a 30 mV trim by 23.1 mV/V at tt,
+       12.4 at ss_cold and 40.5 at ff_hot on the schematic, listed in
+       signoff/pending; a narrower tail and weaker
+       PMOS pair met the row in the trim bench but not yet in the whole
+       macro's runs (Design failures, section 14).
    * - C2
      - A one-cycle reset during operation starts calibration with the top
        plates still apart.

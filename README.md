@@ -39,8 +39,8 @@ The figures below come from simulations of the schematic, with no layout
 parasitics beyond the estimated wire loads. Each was made by
 `signoff sim signoff/nagcalsar.toml BENCH --corner CORNER` on 2026-12-24 and
 2026-12-25, at the nominal device models (one run per bench and corner)
-unless a range of mismatch samples is given. The rows are those of the specification and of the project's own
-configuration, signoff/nagcalsar.toml.
+unless a range of mismatch samples is given. The rows are those of the
+specification and of the project's own configuration, signoff/nagcalsar.toml.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

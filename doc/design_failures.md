@@ -103,3 +103,35 @@ run. The supply node had no capacitance of its own behind the 1 Ohm source. A
 2 pF capacitor across the supply pins of each bench removes the stall, and
 with its 2 ps time constant it changes no figure. The ff_hot figures with it
 and with tighter tolerances instead agreed within 0.4 mV.
+
+## 14 Trim changes with supply (open)
+
+The comparator moves a 30 mV trim by 23.1 mV/V at tt, 12.4 at ss_cold and
+40.5 at ff_hot (trim bench, schematic, 2026-12-24), against a limit of
+12 mV/V. Its 4 um tail switch, 2 um PMOS cross pair and 500 fF coupling
+capacitor over 300 fF fixed are unchanged; the row is on the pending list.
+At tt and ff_hot the trim is worth less at vdd_max than at vdd_min, so the
+change is in the latch's gain from output load to input, not in the input
+pair's offset. Three attempts were run on 2026-12-25, each with the trim bench
+at one corner at a time (`signoff sim signoff/nagcalsar.toml trim --corner C`):
+
+1. A 0.5 um tail switch, a 0.3 um PMOS cross pair and an 800 fF coupling
+   capacitor over 150 fF fixed gave 0.9 mV/V at tt, 6.6 at ss_cold and 10.2
+   at ff_hot. With the 0.5 um tail, PMOS widths of 2, 1 and 0.6 um gave 7.5,
+   4.5 and 2.75 mV/V at tt, and 1 and 0.6 um gave 15.1 and 12.5 at ff_hot.
+   The comparator rows held at tt, ss_cold and ff_hot, with decision times
+   of 9.6, 10.8 and 8.1 ns. It was not adopted: the whole macro's operating
+   point failed at tt in the adc and ripple benches, and about one comparator
+   run in ten stopped on "timestep too small" at the supply node. Changing
+   the operating point's tolerances or the supply capacitance moved the
+   failures between runs without removing them. The input pair's ID/gm at the
+   start of a decision also fell to 58 mV at ss_cold (operating point),
+   below the 75 mV of the plan.
+2. Tail switches of 1 and 1.5 um, which keep ID/gm at 73 and 82 mV at
+   ss_cold, gave 16.2 and 22.7 mV/V at ff_hot.
+3. An input pair of 4 um by 0.8 um (ID/gm 82 mV at ss_cold) with the 0.5 um
+   tail gave 11.2 mV/V at ff_hot and 2.9 at ss_cold, but its tt run stopped on
+   the same time-step failure.
+
+The next step is a tail whose current follows VDD by design rather than by
+a switch's width, and the cause of the solver's failures with a weak tail.
