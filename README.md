@@ -36,11 +36,12 @@ continuously.
 ## 2 Results
 
 The figures below come from simulations of the schematic, with no layout
-parasitics beyond the estimated wire loads. Each was made by
-`signoff sim signoff/nagcalsar.toml BENCH --corner CORNER` on 2026-12-24 and
-2026-12-25, at the nominal device models (one run per bench and corner)
-unless a range of mismatch samples is given. The rows are those of the
-specification and of the project's own configuration, signoff/nagcalsar.toml.
+parasitics beyond the estimated wire loads. All come from one whole sign-off
+run as CI makes it (`.ci/run`, which runs `signoff run` on
+signoff/nagcalsar.toml) on a clean clone on 2026-12-25, at the nominal device
+models unless a range over mismatch samples is given. The rows are those of
+the specification and of the project's own configuration,
+signoff/nagcalsar.toml.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -48,26 +49,30 @@ specification and of the project's own configuration, signoff/nagcalsar.toml.
 | sampler_drain_source | sampler.vds_max_v | at most 1.65 V | 1.352 | 1.402 | 1.482 |
 | sampler_oxide | sampler.oxide_max_v | at most 1.65 V | 1.492 | 1.497 | 1.510 |
 | sampler_distortion | sampler.thd_db | at most -72 dB | -85.9 | -80.7 | -89.8 |
-| offset_pretrim | comparator.offset_mv | reported | 0.296 | 0.216 | 0.388 |
+| offset_pretrim | comparator.offset_mv | reported | 0.296; -5.27 to 8.36 (10 samples) | 0.216; -5.35 to 7.74 (8 of 10 samples) | 0.388; -5.69 to 9.40 (9 of 10 samples) |
 | trim_range_positive | comparator.trim_pos_mv | at least 45 mV | 79.35 | 57.9 | 104.1 |
 | trim_range_negative | comparator.trim_neg_mv | at most -45 mV | -79.98 | -58.4 | -104.8 |
-| trim_step | comparator.step_max_mv | at most 1.4 mV | 0.753 | 0.583 | 1.005 |
-| trim_step_ratio | comparator.step_ratio | at most 1.5 | 1.254 | 1.336 | 1.285 |
+| trim_step | comparator.step_max_mv | at most 1.4 mV | 0.753 | 0.571 | 1.005 |
+| trim_step_ratio | comparator.step_ratio | at most 1.5 | 1.254 | 1.309 | 1.285 |
 | decision_time | comparator.decision_ns | at most 12 ns | 3.65 | 5.88 | 2.73 |
 | decision_hold | comparator.hold_errors | at most 0 | 0 | 0 | 0 |
 | trim_supply | trim.trim_supply_mv_per_v | at most 12 mV/V | 23.1 (missed) | 12.4 (missed) | 40.5 (missed) |
-| offset_residual | calibration.residual_mv | within ±1.76 mV | -0.078 | -0.082 to -0.072 (10 samples) | -0.445 to 0.300 (10 samples) |
+| offset_residual | calibration.residual_mv | within ±1.76 mV | -0.082 to 0.297 (10 samples) | -0.082 to -0.072 (10 samples) | -0.445 to 0.300 (10 samples) |
 | calibration_cycles | calibration.cycles | at most 64 | 61 | 61 | 61 |
 | dc_codes_typical, dc_codes | adc.code_error_lsb | at most 2 LSB | 1.389 | 0.5 | 1.389 |
-| power | adc.power_uw | at most 200 uW at tt | 19.1 | 18.3 | 23.1 |
+| power | adc.power_uw | at most 200 uW at tt | 19.1 | 18.3 (not judged) | 23.1 (not judged) |
 | supply_ripple | ripple.code_shift_lsb | at most 1 LSB | 0 | 0 | 0 |
 | ripple_oxide | ripple.oxide_max_v | at most 1.65 V | 1.155 | 1.081 | 1.221 |
 
 At tt the five DC inputs of -0.8, -0.4, 0, +0.4 and +0.8 V convert to codes
-56, 284, 512, 740 and 968. Three mismatch samples of the comparator at tt gave
-offsets of 0.38 to 2.45 mV before trim. The trim's change with supply misses
-its limit at every corner and stands on the pending list, together with the
-rows whose benches are not built yet.
+56, 284, 512, 740 and 968; at ss_cold to 56, 284, 511, 739 and 967. The
+comparator bench ran ten mismatch samples at each corner. Three of the thirty
+(ss_cold samples 7 and 10, ff_hot sample 3) stopped on ngspice's "timestep too
+small" at the supply node while the latch fired, so the stretch row
+offset_pretrim, which has no limit, is reported over the other 27; signoff
+notes it as not measured. The trim's change with supply misses its limit at
+every corner and stands on the pending list, together with the rows whose
+benches are not built yet.
 
 ## 3 Getting started
 
@@ -90,7 +95,8 @@ signoff/pending, which CI prints. A run that ends in SIGNOFF FAIL fails CI.
 ## 4 Benches
 
 Each bench is a plain ngspice deck in benches/. The table lists the CPU time
-of one run on one thread at tt, as measured in the runs named in section 2.
+of one run on one thread at tt, as measured in `signoff sim` runs of one
+bench at one corner on 2026-12-24 and 2026-12-25.
 
 | Bench | Deck | Figures | Run time at tt |
 |---|---|---|---|

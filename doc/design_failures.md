@@ -104,6 +104,16 @@ run. The supply node had no capacitance of its own behind the 1 Ohm source. A
 with its 2 ps time constant it changes no figure. The ff_hot figures with it
 and with tighter tolerances instead agreed within 0.4 mV.
 
+This is not cured. In the whole sign-off run of 2026-12-25, 3 of the 30
+mismatch runs of the comparator bench (ss_cold samples 7 and 10, ff_hot
+sample 3) still stopped at the supply node as a strobe fired, and the stretch
+row offset_pretrim is not measured for them. With 20 pF those three ran, but
+in a second run of all 30, ss_cold sample 5 stopped instead; a tighter charge
+tolerance also ran the three. The step collapses to 6e-22 s even with 100
+iterations a time point, so the Newton iteration itself fails there, and small
+changes of the deck move the failure between samples. The bench keeps 2 pF
+until the cause is found.
+
 ## 14 Trim changes with supply (open)
 
 The comparator moves a 30 mV trim by 23.1 mV/V at tt, 12.4 at ss_cold and
@@ -121,12 +131,13 @@ at one corner at a time (`signoff sim signoff/nagcalsar.toml trim --corner C`):
    4.5 and 2.75 mV/V at tt, and 1 and 0.6 um gave 15.1 and 12.5 at ff_hot.
    The comparator rows held at tt, ss_cold and ff_hot, with decision times
    of 9.6, 10.8 and 8.1 ns. It was not adopted: the whole macro's operating
-   point failed at tt in the adc and ripple benches, and about one comparator
-   run in ten stopped on "timestep too small" at the supply node. Changing
-   the operating point's tolerances or the supply capacitance moved the
-   failures between runs without removing them. The input pair's ID/gm at the
-   start of a decision also fell to 58 mV at ss_cold (operating point),
-   below the 75 mV of the plan.
+   point failed at tt in the adc and ripple benches, which judge
+   dc_codes_typical and supply_ripple. Looser operating-point tolerances made
+   it converge for one tail width and fail for another, and a larger supply
+   capacitor did not help. About one comparator run in ten also stopped on
+   "timestep too small" at the supply node, as 3 of 30 do with the unchanged
+   comparator (section 13). The input pair's ID/gm at the start of a decision
+   fell to 58 mV at ss_cold (operating point), below the 75 mV of the plan.
 2. Tail switches of 1 and 1.5 um, which keep ID/gm at 73 and 82 mV at
    ss_cold, gave 16.2 and 22.7 mV/V at ff_hot.
 3. An input pair of 4 um by 0.8 um (ID/gm 82 mV at ss_cold) with the 0.5 um
