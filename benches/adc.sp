@@ -32,8 +32,9 @@ nagcalsar adc bench: calibration, five DC inputs and power
 
 VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 1
-* The 2 pF keeps the time step from stalling on the supply node when the
-* latch fires. Its 2 ps time constant with the 1 Ohm source changes nothing else.
+* The 2 pF cured a stalled time step on the supply node as the latch fired;
+* a few comparator runs still stall (Design failures, section 13). Its 2 ps
+* time constant with the 1 Ohm source changes nothing else.
 CSUPPLY VDD     0 2p
 VREFPS  REFP_SOURCE 0 {vrefp}
 RREFP   REFP_SOURCE VREFP 10

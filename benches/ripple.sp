@@ -35,8 +35,9 @@ VSUPPLY SUPPLY_A 0 {vdd}
 VSHIFT  SUPPLY_B SUPPLY_A PWL(0 0 {tripple} 0 {tripple + ripple_edge} {vlow - vdd})
 VRIPPLE SUPPLY SUPPLY_B PULSE(0 {ripple_pp} {tripple + 0.5/ripple_freq} {ripple_edge} {ripple_edge} {0.5/ripple_freq - ripple_edge} {1/ripple_freq})
 RSUPPLY SUPPLY VDD 1
-* The 2 pF keeps the time step from stalling on the supply node when the
-* latch fires. Its 2 ps time constant with the 1 Ohm source changes nothing else.
+* The 2 pF cured a stalled time step on the supply node as the latch fired;
+* a few comparator runs still stall (Design failures, section 13). Its 2 ps
+* time constant with the 1 Ohm source changes nothing else.
 CSUPPLY VDD     0 2p
 VREFPS  REFP_SOURCE 0 {vrefp}
 RREFP   REFP_SOURCE VREFP 10

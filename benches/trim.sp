@@ -28,7 +28,7 @@ setplot const
 
 * ---- rows: code, CAL, supply, bracket ---------------------------------------
 * A bracket is [centre + dlo, centre + dhi], the centre being the trip of row
-* ref (or zero for ref = -1) plus tshift (a shift); the resolution is its span / 2^nbis.
+* ref (or zero for ref = -1) plus tshift; the resolution is its span / 2^nbis.
 let ntrip = 10
 let code  = 0*vector(ntrip)
 let calin = 0*vector(ntrip)
