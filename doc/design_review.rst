@@ -11,7 +11,10 @@ reading, added the cases C1 to C4, each of which was then run on the
 schematic at tt. The table below gives each case, its severity, the fix and
 the test or run that covers it. "Covered" means that the named bench is in CI
 now and runs at every corner its row names, on the schematic. "Waits" names
-the work that will cover it.
+the work that will cover it. Figures in the failing-case column come from
+the reviews' arithmetic. Figures in the test-or-run column come from the
+schematic, in the whole sign-off run that CI made on a clean clone on
+2026-12-25, at the nominal device models unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +42,7 @@ the work that will cover it.
        high, removed at release. Largest step at most 1.4 mV.
      - Covered by the calibration bench (residual_mv, 3 corners x 10 seeds),
        the comparator bench (step_max_mv) and the trim bench (centring_mv,
-       -0.28 mV at tt against a step of 0.62 mV).
+       -0.28 mV at tt against steps of 0.60 to 0.75 mV).
    * - R3
      - Six trim bits could not give both range and step, because ID/gm of a
        short input pair collapses at ss_cold.
@@ -112,9 +115,9 @@ the work that will cover it.
        trim_supply of the project's own configuration. The case held and
        is still open: the comparator moves a 30 mV trim by 23.1 mV/V at tt,
        12.4 at ss_cold and 40.5 at ff_hot on the schematic, listed in
-       signoff/pending; a narrower tail and weaker
-       PMOS pair met the row in the trim bench but not yet in the whole
-       macro's runs (Design failures, section 14).
+       signoff/pending; a narrower tail and weaker PMOS pair met the row in
+       the trim bench but not yet in the whole macro's runs (Design
+       failures, section 14).
    * - C2
      - A one-cycle reset during operation starts calibration with the top
        plates still apart.
