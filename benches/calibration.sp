@@ -5,53 +5,54 @@ nagcalsar calibration bench: start-up trim and residual offset
 
 .include circuit/comparator.sp
 .include circuit/input_short.sp
+.include circuit/decap.sp
 .include benches/sequencer.sp
+.include benches/sources.sp
 
-.options method=gear reltol=1e-4
+* The trim banks' floating plates have no DC path while their switches are
+* off, so the operating point fails without a shunt. At 1 TOhm their time
+* constant is milliseconds, far beyond the run.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
 * RST_N is low for one cycle only, while the plates still hold 0.9 V apart, so
-* the shorting network must settle inside the sequencer's own wait.
+* the shorting network must settle inside the sequencer's own wait. CAL_DONE
+* rises on the clock edge at 62 periods, and conversion n strobes on the ten
+* edges from 68 + 16 n periods.
 
-.param period   = {1/fclk}
-.param trelease = {1.5*period}
-.param tramp    = {trelease + 64*period}
-.param tstop    = {tramp + 10*16*period}
-.param rampspan = 12m
-.param rampslope = {rampspan/(tstop - tramp)}
-.csparam period   = {period}
-.csparam trelease = {trelease}
-
-* ------------------------------------------------------------------------------
-* Supply, references, clock and reset
-* ------------------------------------------------------------------------------
+.param tstep    = 0.5n
+.param tramp    = {63*period}
+.param tstop    = {190.5*period}
+.param rampstep = 48u
+.param rampfrom = {-40*rampstep}
 
 VSUPPLY SUPPLY 0 {vdd}
-RSUPPLY SUPPLY VDD 1
-* The 2 pF cured a stalled time step on the supply node as the latch fired;
-* a few comparator runs still stall (Design failures, section 13). Its 2 ps
-* time constant with the 1 Ohm source changes nothing else.
-CSUPPLY VDD     0 2p
-VCMS    CM_SOURCE 0 {vcm}
-RCM     CM_SOURCE VCM 10
-
-VCLOCK  CLOCK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n {period/2 - 1n} {period})
-RCLOCK  CLOCK_SOURCE CLK 50
 VRESET  RESET_SOURCE 0 PWL(0 0 {trelease - 0.5n} 0 {trelease + 0.5n} {vdd})
-RRESET  RESET_SOURCE RST_N 50
 
 * ------------------------------------------------------------------------------
 * Plates on Csum, ramped after calibration
 * ------------------------------------------------------------------------------
-* Each bottom plate carries half the ramp, which runs from -6 mV to +6 mV
-* differential at about 0.12 mV per strobe. The step to -6 mV is taken after
-* calibration, when the shorting network has let the top plates go, because a
-* step taken while they are shorted never reaches them.
+* The ramp moves only while a conversion strobes, by one step a strobe, and
+* holds through the six cycles between conversions, so that every pair of
+* strobes next to each other lies one step apart. 80 strobes cover -1.92 to
+* +1.92 mV differential in 48 uV steps. The step to the ramp's start is taken
+* after calibration, when the shorting network has let the top plates go,
+* because a step taken while they are shorted never reaches them.
 
-VRAMPP  RAMP_P 0 PWL(0 0 {tramp} 0 {tramp + 5n} {-rampspan/4} {tstop} {rampspan/4})
-VRAMPN  RAMP_N 0 PWL(0 0 {tramp} 0 {tramp + 5n} {rampspan/4} {tstop} {-rampspan/4})
+VRAMP RAMP 0 PWL(0 0 {tramp} 0 {tramp + 5n} {rampfrom}
++ {67.5*period}  {rampfrom}                 {77.5*period}  {rampfrom + 10*rampstep}
++ {83.5*period}  {rampfrom + 10*rampstep}   {93.5*period}  {rampfrom + 20*rampstep}
++ {99.5*period}  {rampfrom + 20*rampstep}   {109.5*period} {rampfrom + 30*rampstep}
++ {115.5*period} {rampfrom + 30*rampstep}   {125.5*period} {rampfrom + 40*rampstep}
++ {131.5*period} {rampfrom + 40*rampstep}   {141.5*period} {rampfrom + 50*rampstep}
++ {147.5*period} {rampfrom + 50*rampstep}   {157.5*period} {rampfrom + 60*rampstep}
++ {163.5*period} {rampfrom + 60*rampstep}   {173.5*period} {rampfrom + 70*rampstep}
++ {179.5*period} {rampfrom + 70*rampstep}   {189.5*period} {rampfrom + 80*rampstep})
+
+BRAMPP  RAMP_P 0 V = v(ramp)/2
+BRAMPN  RAMP_N 0 V = -v(ramp)/2
 RRAMPP  RAMP_P BOTTOM_P 50
 RRAMPN  RAMP_N BOTTOM_N 50
 XCSUMP  TOPP BOTTOM_P cap_cmim w=101.8u l=101.8u
@@ -60,10 +61,11 @@ XCSUMN  TOPN BOTTOM_N cap_cmim w=101.8u l=101.8u
 .ic v(topp)={vrefp} v(topn)={vrefn}
 
 * ------------------------------------------------------------------------------
-* Comparator, shorting network and sequencer
+* Comparator, its decoupling, shorting network and sequencer
 * ------------------------------------------------------------------------------
 
 XCMP   TOPP TOPN STROBE_BUF CAL_BUF TR7 TR6 TR5 TR4 TR3 TR2 TR1 TR0 DEC_I VDD 0 comparator
+XDEC   VDD 0 decap
 XSHORT TOPP TOPN VCM CAL_BUF VDD 0 input_short
 
 XSEQ CLK RST_N DEC SAMPLE CAL STROBE
@@ -87,33 +89,18 @@ XBT1 TR1 TRIM1 VDD 0 sg13g2_buf_1
 XBT0 TR0 TRIM0 VDD 0 sg13g2_buf_1
 CWK  STROBE_BUF 0 8f           $ estimated wire load of the strobe route
 
-.save v(ramp_p) v(ramp_n) v(clk) v(rst_n) v(strobe) v(dec) v(cal) v(cal_done) v(topp) v(topn)
+.save v(ramp) v(clk) v(rst_n) v(strobe) v(dec) v(cal_done) v(topp) v(topn)
 .save v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
-.tran 0.2n {tstop}
+.tran {tstep} {tstop}
 
 .control
 run
 let vdiff = v(topp) - v(topn)
-let ramp = v(ramp_p) - v(ramp_n)
-let clk = v(clk)
-let rst_n = v(rst_n)
-let strobe = v(strobe)
-let dec = v(dec)
-let cal = v(cal)
-let cal_done = v(cal_done)
-let t7 = v(trim7)
-let t6 = v(trim6)
-let t5 = v(trim5)
-let t4 = v(trim4)
-let t3 = v(trim3)
-let t2 = v(trim2)
-let t1 = v(trim1)
-let t0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata capture.txt clk rst_n strobe dec cal cal_done vdiff ramp t7 t6 t5 t4 t3 t2 t1 t0
+wrdata capture.txt v(clk) v(rst_n) v(strobe) v(dec) v(cal_done) vdiff v(ramp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 .endc
 
 .end

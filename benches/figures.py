@@ -1,9 +1,9 @@
 # ==============================================================================
-# figures.py  figures of the calibration, adc and ripple benches
+# figures.py  figures of the calibration and whole-macro benches
 # ==============================================================================
 """Reads the capture that a bench wrote with wrdata and prints its figures.
 
-    python3 benches/figures.py trip|dc|ripple [CAPTURE]
+    python3 benches/figures.py trip|restart|dc|ripple [CAPTURE]
 
 The capture defaults to $SIGNOFF_DIR/capture.txt. Any missing, short or garbled
 capture raises, so the bench fails rather than printing a figure.
@@ -19,6 +19,10 @@ import numpy as np
 
 class CaptureError(Exception):
     pass
+
+
+# Widest bracket of the residual's trip, under a tenth of the stretch limit
+RESOLUTION = 0.05e-3
 
 
 # ------------------------------------------------------------------------------
@@ -67,32 +71,36 @@ def value_at(time, signal, when):
 # Residual offset
 # ------------------------------------------------------------------------------
 
-def trip_point(vdiff, decisions):
-    """Input at which a slowly rising input first turns the decision from 0 to 1.
+def trip_point(vdiff, decisions, resolution):
+    """Input at which a slowly rising input first turns the decision from 0 to 1, and its bracket.
 
     The trip lies between the last input decided 0 and the first decided 1, so
-    their mean is taken.
+    their mean is taken. A bracket wider than the resolution raises, because
+    the mean would then hide where in it the trip lies.
     """
     decisions = np.asarray(decisions, dtype=bool)
     ones = np.nonzero(decisions)[0]
     if len(decisions) < 2 or not len(ones) or ones[0] == 0:
         raise CaptureError("the ramp never crossed the trip point from below")
     first = ones[0]
-    return 0.5 * (vdiff[first - 1] + vdiff[first])
+    bracket = vdiff[first] - vdiff[first - 1]
+    if not 0 < bracket <= resolution:
+        raise CaptureError(f"the trip lies in a bracket of {bracket * 1e3:.4f} mV, not within the {resolution * 1e3:g} mV resolution")
+    return 0.5 * (vdiff[first - 1] + vdiff[first]), bracket
 
 
 def residual(capture, vdd, period):
-    """Trip point in mV, from the strobes taken while the bench ramp rises after calibration."""
+    """Trip point and its bracket in mV, from the strobes taken while the bench ramp rises after calibration."""
     time = capture["time"]
-    done = rising_edges(time, capture["cal_done"], vdd / 2)
+    done = rising_edges(time, capture["v(cal_done)"], vdd / 2)
     if not len(done):
         raise CaptureError("calibration never finished")
-    ramp = capture["ramp"]
+    ramp = capture["v(ramp)"]
     rising = np.nonzero((time > done[0])[1:] & (np.diff(ramp) > 0))[0]
     if not len(rising):
         raise CaptureError("the ramp never rises after calibration")
     start, end = time[rising[0]], time[rising[-1] + 1]
-    edges = rising_edges(time, capture["strobe"], vdd / 2)
+    edges = rising_edges(time, capture["v(strobe)"], vdd / 2)
     edges = edges[(edges > start) & (edges < end) & (edges + period < time[-1])]
     if len(edges) < 4:
         raise CaptureError(f"only {len(edges)} strobes on the ramp")
@@ -100,24 +108,42 @@ def residual(capture, vdd, period):
         raise CaptureError("the ramp is not rising at every strobe")
     # The plates are read just before each strobe, and the latch just before the next rising edge.
     vdiff = value_at(time, capture["vdiff"], edges - 1e-9)
-    decisions = value_at(time, capture["dec"], edges + period * 0.9) > vdd / 2
-    return 1e3 * trip_point(vdiff, decisions)
+    decisions = value_at(time, capture["v(dec)"], edges + period * 0.9) > vdd / 2
+    trip, bracket = trip_point(vdiff, decisions, RESOLUTION)
+    return 1e3 * trip, 1e3 * bracket
 
 
 def calibration_cycles(capture, vdd):
-    """Rising clock edges from reset release up to and including the one that raised CAL_DONE."""
+    """Rising clock edges from the last reset release up to and including the one that raised CAL_DONE."""
     time = capture["time"]
-    release = rising_edges(time, capture["rst_n"], vdd / 2)
-    done = rising_edges(time, capture["cal_done"], vdd / 2)
-    if not len(release) or not len(done) or done[0] < release[-1]:
-        raise CaptureError("no reset release before CAL_DONE")
-    clock = rising_edges(time, capture["clk"], vdd / 2)
-    return int(np.count_nonzero((clock > release[-1]) & (clock < done[0])))
+    release = rising_edges(time, capture["v(rst_n)"], vdd / 2)
+    done = rising_edges(time, capture["v(cal_done)"], vdd / 2)
+    if not len(release) or not np.any(done > release[-1]):
+        raise CaptureError("no CAL_DONE after the last reset release")
+    clock = rising_edges(time, capture["v(clk)"], vdd / 2)
+    return int(np.count_nonzero((clock > release[-1]) & (clock < done[done > release[-1]][0])))
 
 
-def trim_code(capture, vdd):
-    """TRIM[7:0] at the end of the capture."""
-    return sum(int(capture[f"t{bit}"][-1] > vdd / 2) << bit for bit in range(8))
+def trim_code(capture, vdd, when=None):
+    """TRIM[7:0] at a given time, or at the end of the capture."""
+    time = capture["time"]
+    when = time[-1] if when is None else when
+    return sum(int(value_at(time, capture[f"v(trim{bit})"], when) > vdd / 2) << bit for bit in range(8))
+
+
+def restart(capture, vdd):
+    """Trim codes of a clean calibration and of one after a reset, and the cycles of the second."""
+    time, reset = capture["time"], capture["v(rst_n)"]
+    release = rising_edges(time, reset, vdd / 2)
+    fall = rising_edges(time, -reset, -vdd / 2)
+    done = rising_edges(time, capture["v(cal_done)"], vdd / 2)
+    if len(release) < 2 or not np.any(fall > release[0]):
+        raise CaptureError("no second reset")
+    fall = fall[fall > release[0]][0]
+    if not np.any((done > release[0]) & (done < fall)):
+        raise CaptureError("the first calibration never finished")
+    first = trim_code(capture, vdd, fall - 1e-9)
+    return first, trim_code(capture, vdd), calibration_cycles(capture, vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -130,15 +156,15 @@ def codes(capture, vdd, period):
     The input is read five cycles before the result, after sampling ended.
     """
     time = capture["time"]
-    valid = rising_edges(time, capture["valid"], vdd / 2)
+    valid = rising_edges(time, capture["v(dout_valid)"], vdd / 2)
     valid = valid[valid + period / 4 < time[-1]]
     if not len(valid):
         raise CaptureError("no conversion finished")
     found = []
     for when in valid:
-        bits = [value_at(time, capture[f"d{bit}"], when + period / 4) > vdd / 2 for bit in range(10)]
+        bits = [value_at(time, capture[f"v(dout{bit})"], when + period / 4) > vdd / 2 for bit in range(10)]
         code = sum(int(bit) << weight for weight, bit in enumerate(bits))
-        found.append((float(value_at(time, capture["vin"], when - 10 * period)), code))
+        found.append((float(value_at(time, capture["v(in_diff)"], when - 10 * period)), code))
     return found
 
 
@@ -169,20 +195,29 @@ def corner_value(name):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("trip", "dc", "ripple"):
-        raise CaptureError("usage: figures.py trip|dc|ripple [CAPTURE]")
+    if len(argv) < 2 or argv[1] not in ("trip", "restart", "dc", "ripple"):
+        raise CaptureError("usage: figures.py trip|restart|dc|ripple [CAPTURE]")
     path = argv[2] if len(argv) > 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "capture.txt"
     vdd, period = corner_value("vdd"), 1 / corner_value("fclk")
     lsb = 2 * (corner_value("vrefp") - corner_value("vrefn")) / 1024
+    trims = [f"v(trim{bit})" for bit in range(8)]
     if argv[1] == "trip":
-        trims = [f"t{bit}" for bit in range(8)]
-        capture = read_capture(path, ["time", "clk", "rst_n", "strobe", "dec", "cal_done", "vdiff", "ramp", *trims])
-        print(f"residual_mv = {residual(capture, vdd, period):.4f}")
+        capture = read_capture(path, ["time", "v(clk)", "v(rst_n)", "v(strobe)", "v(dec)", "v(cal_done)", "vdiff", "v(ramp)", *trims])
+        trip, bracket = residual(capture, vdd, period)
+        print(f"residual_mv = {trip:.4f}")
+        print(f"bracket_mv = {bracket:.4f}")
         print(f"cycles = {calibration_cycles(capture, vdd)}")
         print(f"trim_code = {trim_code(capture, vdd)}")
         return
-    bits = [f"d{bit}" for bit in range(10)]
-    conversions = codes(read_capture(path, ["time", "valid", "vin", *bits]), vdd, period)
+    if argv[1] == "restart":
+        first, second, cycles = restart(read_capture(path, ["time", "v(clk)", "v(rst_n)", "v(cal_done)", *trims]), vdd)
+        print(f"trim_first = {first}")
+        print(f"trim_second = {second}")
+        print(f"trim_difference = {abs(first - second)}")
+        print(f"cycles = {cycles}")
+        return
+    bits = [f"v(dout{bit})" for bit in range(10)]
+    conversions = codes(read_capture(path, ["time", "v(dout_valid)", "v(in_diff)", *bits]), vdd, period)
     for number, (vin, code) in enumerate(conversions):
         print(f"input_{number}_mv = {vin * 1e3:.2f}")
         print(f"code_{number} = {code}")

@@ -34,32 +34,78 @@ def run(tmp_path, mode, capture):
 # Trip point
 # ------------------------------------------------------------------------------
 
-def trip_capture(trip_mv, steps=40, trim=0x5A, cycles=3):
-    """Reset released half a cycle before an edge, CAL_DONE after `cycles` edges, then a ramp from -2 to +2 mV."""
-    time = np.arange(0, (steps + 8) * PERIOD, 0.5e-9)
+STEP, STEPS = 0.048e-3, 80
+
+
+def trip_capture(trip_mv, trim=0x5A, cycles=3, paused=True):
+    """Reset released half a cycle before an edge and CAL_DONE after `cycles` edges, then eight conversions.
+
+    Each conversion of 16 cycles strobes in its cycles 5 to 14. A paused ramp
+    moves one step a strobe, in its cycles 4.5 to 14.5 only, as the bench's
+    does; an unpaused one moves at the same mean rate all the time.
+    """
+    first, frames = cycles + 1, STEPS // 10
+    time = np.arange(0, (first + 16 * frames + 2) * PERIOD, 0.5e-9)
+    cycle = np.floor(time / PERIOD)
     clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
     rst_n = np.where(time > 0.5 * PERIOD, VDD, 0.0)
     cal_done = np.where(time > (cycles + 0.02) * PERIOD, VDD, 0.0)
-    strobe = np.where(time > 4 * PERIOD, clock, 0.0)
-    ramp = -2e-3 + 4e-3 * np.clip((time - 4 * PERIOD) / (steps * PERIOD), 0, 1)
+    strobing = (cycle >= first) & (cycle < first + 16 * frames) & ((cycle - first) % 16 >= 5) & ((cycle - first) % 16 <= 14)
+    strobe = np.where(strobing, clock, 0.0)
+    periods = time / PERIOD - first
+    if paused:
+        moved = sum(np.clip(periods - 16 * frame - 4.5, 0, 10) for frame in range(frames))
+    else:
+        moved = np.clip(periods - 4.5, 0, 16 * frames) * 10 / 16
+    ramp = np.where(periods > 0, -STEPS * STEP / 2 + STEP * moved, 0.0)
     # The plates sit 0.1 mV above the ideal ramp, as a kickback offset would put them.
     vdiff = ramp + 1e-4
-    # The decision taken at each rising edge holds until the next one.
-    edge_time = np.floor(time / PERIOD) * PERIOD
-    held = -2e-3 + 4e-3 * np.clip((edge_time - 4 * PERIOD - 1e-9) / (steps * PERIOD), 0, 1) + 1e-4
-    dec = np.where((held > trip_mv * 1e-3) & (time > 4 * PERIOD), VDD, 0.0)
-    columns = {"time": time, "clk": clock, "rst_n": rst_n, "strobe": strobe, "dec": dec,
-               "cal_done": cal_done, "vdiff": vdiff, "ramp": ramp}
-    columns |= {f"t{bit}": np.full_like(time, VDD * ((trim >> bit) & 1)) for bit in range(8)}
+    # The decision taken at each strobe holds until the next one.
+    dec = np.zeros_like(time)
+    for edge in np.unique(cycle[strobing]):
+        decided = np.interp(edge * PERIOD - 1e-9, time, vdiff) > trip_mv * 1e-3
+        dec[time >= edge * PERIOD + 2e-9] = VDD * decided
+    columns = {"time": time, "v(clk)": clock, "v(rst_n)": rst_n, "v(strobe)": strobe, "v(dec)": dec,
+               "v(cal_done)": cal_done, "vdiff": vdiff, "v(ramp)": ramp}
+    columns |= {f"v(trim{bit})": np.full_like(time, VDD * ((trim >> bit) & 1)) for bit in range(8)}
     return columns
 
 
-@pytest.mark.parametrize("trip_mv", [0.7, -1.3])
+def figure(done, name):
+    assert done.returncode == 0, done.stderr
+    return float(done.stdout.split(f"{name} =")[1].split()[0])
+
+
+@pytest.mark.parametrize("trip_mv", [0.7, -1.3, 1.85])
 def test_trip_point_is_found_with_its_sign(tmp_path, trip_mv):
     done = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(trip_mv)))
-    assert done.returncode == 0, done.stderr
-    value = float(done.stdout.split("residual_mv =")[1].split()[0])
-    assert abs(value - trip_mv) < 0.06
+    assert abs(figure(done, "residual_mv") - trip_mv) <= STEP * 1e3 / 2 + 1e-6
+    assert figure(done, "bracket_mv") == pytest.approx(STEP * 1e3, rel=1e-3)
+
+
+def test_trip_across_a_pause_keeps_its_bracket(tmp_path):
+    # The last strobe of the first conversion is at -1.92 + 9 steps + 0.1 mV offset.
+    trip_mv = (-STEPS * STEP / 2 + 9.5 * STEP + 1e-4) * 1e3
+    done = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(trip_mv)))
+    assert abs(figure(done, "residual_mv") - trip_mv) <= STEP * 1e3 / 2 + 1e-6
+    assert figure(done, "bracket_mv") == pytest.approx(STEP * 1e3, rel=1e-3)
+
+
+def test_trip_in_the_pause_of_a_moving_ramp_fails(tmp_path):
+    # A ramp that keeps moving while the strobes stop leaves a bracket of seven
+    # periods' motion across the pause, 0.21 mV, which the figure must refuse.
+    columns = trip_capture(0.0, paused=False)
+    edges = np.unique(np.floor(columns["time"] / PERIOD)[columns["v(strobe)"] > 0])
+    before = np.interp(edges * PERIOD - 1e-9, columns["time"], columns["vdiff"])
+    gap = np.argmax(np.diff(before))
+    trip_mv = 1e3 * (before[gap] + before[gap + 1]) / 2
+    done = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(trip_mv, paused=False)))
+    assert done.returncode != 0
+    assert "resolution" in done.stderr
+    # Between two strobes of one conversion the same ramp moves 0.03 mV, within the resolution.
+    trip_mv = 1e3 * (before[3] + before[4]) / 2
+    inside = run(tmp_path, "trip", write(tmp_path / "capture.txt", trip_capture(trip_mv, paused=False)))
+    assert abs(figure(inside, "residual_mv") - trip_mv) < 0.016
 
 
 def test_cycles_and_trim_code(tmp_path):
@@ -71,20 +117,55 @@ def test_cycles_and_trim_code(tmp_path):
 
 def test_falling_ramp_fails(tmp_path):
     columns = trip_capture(0.2)
-    columns["ramp"] = -columns["ramp"]
+    columns["v(ramp)"] = -columns["v(ramp)"]
     assert run(tmp_path, "trip", write(tmp_path / "capture.txt", columns)).returncode != 0
 
 
 def test_trip_point_between_last_zero_and_first_one():
-    assert figures.trip_point(np.array([-1.0, 0.0, 1.0, 2.0]), [0, 0, 1, 1]) == pytest.approx(0.5)
-    assert figures.trip_point(np.array([-1.0, 0.0, 1.0, 2.0]), [0, 1, 1, 1]) == pytest.approx(-0.5)
+    assert figures.trip_point(np.array([-1.0, 0.0, 1.0, 2.0]), [0, 0, 1, 1], 1.0)[0] == pytest.approx(0.5)
+    assert figures.trip_point(np.array([-1.0, 0.0, 1.0, 2.0]), [0, 1, 1, 1], 1.0)[0] == pytest.approx(-0.5)
+    with pytest.raises(figures.CaptureError):
+        figures.trip_point(np.array([-1.0, 0.0, 1.0, 2.0]), [0, 0, 1, 1], 0.5)
 
 
 def test_ramp_that_never_crosses_fails():
     with pytest.raises(figures.CaptureError):
-        figures.trip_point(np.array([-1.0, 0.0, 1.0]), [1, 1, 1])
+        figures.trip_point(np.array([-1.0, 0.0, 1.0]), [1, 1, 1], 1.0)
     with pytest.raises(figures.CaptureError):
-        figures.trip_point(np.array([-1.0, 0.0, 1.0]), [0, 0, 0])
+        figures.trip_point(np.array([-1.0, 0.0, 1.0]), [0, 0, 0], 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Restart
+# ------------------------------------------------------------------------------
+
+def restart_capture(first, second, reset_at=20, cycles=5):
+    """A calibration ending after `cycles` edges on code `first`, a reset at `reset_at`, and one ending on `second`."""
+    time = np.arange(0, (reset_at + cycles + 4) * PERIOD, 0.5e-9)
+    periods = time / PERIOD
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    down = (periods < 0.5) | ((periods > reset_at + 0.25) & (periods < reset_at + 1.25))
+    rst_n = np.where(down, 0.0, VDD)
+    done = ((periods > cycles + 0.02) & (periods < reset_at + 0.25)) | (periods > reset_at + 1 + cycles + 0.02)
+    code = np.where(periods < reset_at + 0.25, first, second).astype(int)
+    columns = {"time": time, "v(clk)": clock, "v(rst_n)": rst_n, "v(cal_done)": np.where(done, VDD, 0.0)}
+    columns |= {f"v(trim{bit})": VDD * ((code >> bit) & 1) for bit in range(8)}
+    return columns
+
+
+@pytest.mark.parametrize("first, second", [(131, 129), (129, 131)])
+def test_restart_difference_in_either_order(tmp_path, first, second):
+    done = run(tmp_path, "restart", write(tmp_path / "capture.txt", restart_capture(first, second)))
+    assert figure(done, "trim_first") == first
+    assert figure(done, "trim_second") == second
+    assert figure(done, "trim_difference") == 2
+    assert figure(done, "cycles") == 5
+
+
+def test_restart_without_a_second_reset_fails(tmp_path):
+    columns = restart_capture(131, 131)
+    columns["v(rst_n)"] = np.where(columns["time"] > 0.5 * PERIOD, VDD, 0.0)
+    assert run(tmp_path, "restart", write(tmp_path / "capture.txt", columns)).returncode != 0
 
 
 # ------------------------------------------------------------------------------
@@ -94,16 +175,16 @@ def test_ramp_that_never_crosses_fails():
 def conversion_capture(pairs):
     """One conversion every 16 periods; DOUT and DOUT_VALID change at cycle 15."""
     time = np.arange(0, (len(pairs) + 1) * 16 * PERIOD, 1e-9)
-    columns = {"time": time, "valid": np.zeros_like(time), "vin": np.zeros_like(time)}
-    columns |= {f"d{bit}": np.zeros_like(time) for bit in range(10)}
+    columns = {"time": time, "v(dout_valid)": np.zeros_like(time), "v(in_diff)": np.zeros_like(time)}
+    columns |= {f"v(dout{bit})": np.zeros_like(time) for bit in range(10)}
     for number, (vin, code) in enumerate(pairs):
         start, done = number * 16 * PERIOD, (number * 16 + 15) * PERIOD
-        columns["vin"][time >= start] = vin
+        columns["v(in_diff)"][time >= start] = vin
         pulse = (time >= done) & (time < done + PERIOD)
-        columns["valid"][pulse] = VDD
+        columns["v(dout_valid)"][pulse] = VDD
         later = time >= done
         for bit in range(10):
-            columns[f"d{bit}"][later] = VDD * ((code >> bit) & 1)
+            columns[f"v(dout{bit})"][later] = VDD * ((code >> bit) & 1)
     return columns
 
 
@@ -166,5 +247,5 @@ def test_garbled_capture_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     columns = trip_capture(0.5)
-    del columns["dec"]
+    del columns["v(dec)"]
     assert run(tmp_path, "trip", write(tmp_path / "capture.txt", columns)).returncode != 0
