@@ -4,12 +4,13 @@
 
 COSIM_DIR     = build/cosim
 COSIM_SOURCES = benches/cosim/sar_sequencer_cosim.sv rtl/sar_sequencer.sv
+KIT_KLAYOUT   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup cosim adc test clean
+.PHONY: all setup cosim gds plot extracted adc test crossings clean
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cosim
+all: cosim gds
 
 # ------------------------------------------------------------------------------
 # Sequencer library for d_cosim
@@ -28,21 +29,60 @@ $(COSIM_DIR)/sar_sequencer_cosim.so: $(COSIM_SOURCES)
 	mv $(COSIM_DIR)/.so $@
 
 # ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+# KLayout makes the kit's PCells, since it loads the SG13_dev library only with
+# KLAYOUT_PATH on the kit; gdstk then places and wires them. Both steps always
+# run, so a patched script is never left with an older GDS.
+
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/devices.py
+	python3 layout/comparator.py
+
+plot: gds
+	python3 layout/plot.py
+
+# The whole-macro configuration simulates the comparator 80 times and more,
+# so it takes Magic's extraction with its 1,200 parallel units merged, which
+# runs five times faster. The comparator's own configuration signs off
+# Magic's netlist as it is, at every corner.
+
+extracted: gds
+	signoff extract signoff/comparator.toml comparator
+	python3 layout/reduce.py comparator build/extracted/comparator.spice build/extracted/comparator_reduced.spice
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 # adc converts the five DC inputs on the whole circuit at tt and prints the
-# codes. test is what CI runs. signoff exits non-zero on SIGNOFF FAIL.
+# codes. test is what CI runs. The configurations are signed off side by
+# side, so that the shorter one fills the cores that the longer one's last
+# runs leave idle; each log is printed whole once both have ended, and the
+# target fails if either run ends in SIGNOFF FAIL. crossings runs the block
+# benches at the corner crossings, outside CI, and writes doc/crossings.md.
 
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 	$(MAKE) cosim
 
-adc: cosim
+adc: cosim extracted
 	signoff sim signoff/nagcalsar.toml adc --corner tt
 
-test: cosim
+test: cosim extracted
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
+
+crossings: cosim extracted
+	python3 benches/crossings.py -j 4
 
 # ------------------------------------------------------------------------------
 # Housekeeping

@@ -11,8 +11,10 @@ nagcalsar calibration bench: start-up trim and residual offset
 
 * The trim banks' floating plates have no DC path while their switches are
 * off, so the operating point fails without a shunt. At 1 TOhm their time
-* constant is milliseconds, far beyond the run.
-.options method=gear reltol=1e-4 rshunt=1e12
+* constant is milliseconds, far beyond the run. A reltol of 3e-4 puts each
+* trip within one ramp step of its place at 1e-4 and 1e-5, where 1e-3 can
+* move it by two (Design failures, section 15).
+.options method=gear reltol=3e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -22,7 +24,7 @@ nagcalsar calibration bench: start-up trim and residual offset
 * rises on the clock edge at 62 periods, and conversion n strobes on the ten
 * edges from 68 + 16 n periods.
 
-.param tstep    = 0.5n
+.param tstep    = 1n
 .param tramp    = {63*period}
 .param tstop    = {190.5*period}
 .param rampstep = 48u

@@ -52,8 +52,9 @@ XCB1 TOP BB1 cap_cmim w=4.5u       l=4.5u   $ 1 units
 XCA0 TOP BA0 cap_cmim w=3.182u     l=3.182u $ 1/2 units
 XCB0 TOP BB0 cap_cmim w=3.182u     l=3.182u $ 1/2 units
 
-* dummy: one unit less the top-plate parasitic of sampler, comparator and wiring
-XCD TOP VREFN cap_cmim w=2.6u l=2.6u
+* No dummy. Sampler, comparator, shorting network and route already put more
+* than the one unit that completes the 512 on each top plate, so a dummy would
+* only add to the gain error (benches/plates.sp prints the excess).
 
 * a halves rest at VREFP, b halves at VREFN
 XDA8 DOWN8 BA8 VREFP VREFN VDD VSS cdac_driver wn=3u   wp=8u     $ 4 pF, tau under 3 ns at ss_cold

@@ -15,12 +15,13 @@
 * ------------------------------------------------------------------------------
 * Unit capacitors of the trim banks
 * ------------------------------------------------------------------------------
-* One unit is the smallest cap_cmim the kit draws. The bits are built from
-* separate units, as the array will be drawn, so each unit takes its own
+* One unit is the smallest square cap_cmim that the kit's DRC passes: 1.14 um
+* falls short of the 1.30 um2 MIM.f minimum by 0.0004 um2. The bits are built
+* from separate units, as the array is drawn, so each unit takes its own
 * mismatch draw and the fringe scales with the weight.
 
 .subckt comparator_u1 TOP BOT
-XC TOP BOT cap_cmim w=1.14u l=1.14u $ about 2.1 fF
+XC TOP BOT cap_cmim w=1.145u l=1.145u $ about 2.1 fF
 .ends comparator_u1
 
 .subckt comparator_u2 TOP BOT
@@ -131,8 +132,6 @@ XMRA  OUTA CLK  VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMRB  OUTB CLK  VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRXA XA   CLK  VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ X nodes too, so no charge is left from the last decision
 XMRXB XB   CLK  VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-CWOA  OUTA VSS 3f $ estimated wire load, latch to bank
-CWOB  OUTB VSS 3f $ estimated wire load, latch to bank
 
 * trim banks: a switch is on when its gate is low, so bank A takes u through
 * the code inverters and bank B takes 255 - u from the code itself

@@ -8,6 +8,11 @@
 * trim must not see; the gates to VCM set the common mode.
 * Settling budget: top plates (Csum about 16 pF each) from 0.9 V apart to
 * 0.1 mV in 10 cycles (625 ns), that is tau under 68 ns, at ss_cold.
+* The switches stay on the plates through the conversion, where their off
+* capacitance (8.8 fF a plate at tt, benches/plates.sp) adds to the DAC's
+* one-unit allowance and raises the conversion gain. They are sized for half
+* the budget, 0.1 mV after about 330 ns at ss_cold with both cdacs as load.
+* The P-to-N gate has one finger, so both plates see the same junction.
 
 .subckt input_short INP INN VCM CAL VDD VSS
 
@@ -15,14 +20,16 @@
 XMIN CALB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMIP CALB CAL VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* P to N: the differential path, about 2 kOhm at ss_cold, tau 16 ns on 8 pF
-XNPN INP CAL  INN VSS sg13_lv_nmos w=8u  l=0.5u ng=4 as=1.58p ad=1.36p ps=7.16u pd=5.36u $ long channel: lower threshold at 1.08 V, -40 C
-XPPN INP CALB INN VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=2.92p ad=2.72p ps=14.3u pd=10.7u $ conducts where the NMOS is weakest
+* P to N: the differential path
+XNPN INP CAL  INN VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u  $ long channel: lower threshold at 1.08 V, -40 C
+XPPN INP CALB INN VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ conducts where the NMOS is weakest
 
-* each side to VCM: the common mode only, so half the size
-XNP INP CAL  VCM VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=6.72u
-XPP INP CALB VCM VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.58p ad=1.36p ps=7.16u pd=5.36u
-XNN INN CAL  VCM VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=0.76p ad=1.36p ps=4.76u pd=6.72u
-XPN INN CALB VCM VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.58p ad=1.36p ps=7.16u pd=5.36u
+* each side to VCM
+* These set the common mode only, which has the whole calibration to settle.
+* Two fingers put the shared inner diffusion on the plate.
+XNP INP CAL  VCM VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u  pd=1.76u
+XPP INP CALB VCM VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u  pd=2.76u
+XNN INN CAL  VCM VSS sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u  pd=1.76u
+XPN INN CALB VCM VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u  pd=2.76u
 
 .ends input_short
