@@ -9,8 +9,14 @@
 
 .include circuit/comparator.sp
 .include circuit/input_short.sp
+.include circuit/decap.sp
 
-.options method=gear reltol=1e-4 noinit
+* The truncation-error bound is seven times tighter than the default. With
+* the default, a latch resolving slowly near its trip was crossed in steps of
+* up to 0.6 ns, trip points moved by up to 0.5 mV and trim steps by up to
+* 13 %, and two or three runs in ten at ss_cold stopped with "timestep too
+* small" right after such a step.
+.options method=gear reltol=1e-4 noinit trtol=1
 
 * ------------------------------------------------------------------------------
 * Timing of one test: strobe 1 (history), input change, strobe 2 (test)
@@ -35,10 +41,6 @@
 
 VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 1
-* The 2 pF cured a stalled time step on the supply node as the latch fired;
-* a few comparator runs still stall (Design failures, section 13). Its 2 ps
-* time constant with the 1 Ohm source changes nothing else.
-CSUPPLY VDD     0 2p
 VCMS    CM_SOURCE 0 {vcm}
 RCM     CM_SOURCE VCM 10
 
@@ -88,10 +90,11 @@ XBC  CAL_BUF CALC VDD 0 sg13g2_buf_1
 XBS  SHORT_BUF CALS VDD 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
-* Comparator and shorting network (open)
+* Comparator, its decoupling and the shorting network (open)
 * ------------------------------------------------------------------------------
 
 XCMP   TOPP TOPN STROBE_BUF CAL_BUF TR7 TR6 TR5 TR4 TR3 TR2 TR1 TR0 DEC VDD 0 comparator
+XDEC   VDD 0 decap
 XSHORT TOPP TOPN VCM SHORT_BUF VDD 0 input_short
 XBD    DEC_OUT DEC VDD 0 sg13g2_buf_1 $ the sequencer's input cell as load
 

@@ -4,6 +4,8 @@
 * Every control from the sequencer enters through a kit standard cell, so no
 * logic model drives an analog node.
 
+.include circuit/decap.sp
+
 .subckt sar_core VDD VSS VREFP VREFN VCM VINP VINN SAMPLE CAL STROBE
 + LOWP8 LOWP7 LOWP6 LOWP5 LOWP4 LOWP3 LOWP2 LOWP1 LOWP0
 + LOWN8 LOWN7 LOWN6 LOWN5 LOWN4 LOWN3 LOWN2 LOWN1 LOWN0
@@ -15,6 +17,7 @@
 
 XSP VINP TOPP SAMPLE_BUF VDD VSS sampler
 XSN VINN TOPN SAMPLE_BUF VDD VSS sampler
+XDS VDD VSS decap                                  $ for both boost capacitors and the interface cells
 
 XDP TOPP LP8 LP7 LP6 LP5 LP4 LP3 LP2 LP1 LP0
 + LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1 LN0 VREFP VREFN VDD VSS cdac
@@ -27,6 +30,7 @@ XDN TOPN LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1 LN0
 
 XCMP TOPP TOPN STROBE_BUF CAL_BUF TR7 TR6 TR5 TR4 TR3 TR2 TR1 TR0 DEC_I VDD VSS comparator
 XSHORT TOPP TOPN VCM CAL_BUF VDD VSS input_short
+XDC  VDD VSS decap                                 $ the comparator's own decoupling
 
 * ------------------------------------------------------------------------------
 * Interface cells
