@@ -59,6 +59,26 @@ XA TOP BOT comparator_u64
 XB TOP BOT comparator_u64
 .ends comparator_u128
 
+* The end units of the rows of bits 7 and 6, wider than a unit: 8 of 3.4 fF
+* for bit 7 and 3 of 3.7 fF for bit 6 in each bank.
+
+.subckt comparator_end7 TOP BOT
+XA TOP BOT cap_cmim w=1.865u l=1.145u
+XB TOP BOT cap_cmim w=1.865u l=1.145u
+XC TOP BOT cap_cmim w=1.865u l=1.145u
+XD TOP BOT cap_cmim w=1.865u l=1.145u
+XE TOP BOT cap_cmim w=1.865u l=1.145u
+XF TOP BOT cap_cmim w=1.865u l=1.145u
+XG TOP BOT cap_cmim w=1.865u l=1.145u
+XH TOP BOT cap_cmim w=1.865u l=1.145u
+.ends comparator_end7
+
+.subckt comparator_end6 TOP BOT
+XA TOP BOT cap_cmim w=2.02u l=1.145u
+XB TOP BOT cap_cmim w=2.02u l=1.145u
+XC TOP BOT cap_cmim w=2.02u l=1.145u
+.ends comparator_end6
+
 * ------------------------------------------------------------------------------
 * One trim bank behind its coupling capacitor
 * ------------------------------------------------------------------------------
@@ -66,22 +86,37 @@ XB TOP BOT comparator_u64
 * open switch leaves its bit floating near VDD, where the bank node's fall
 * during a decision (about 0.4 V) cannot forward-bias the switch's junction;
 * an NMOS to ground left the floating plates below ground and clamped them.
-* An open bit still loads the node through its switch's junction, so each bit
-* has 2^k unit switches (0.15 um, drawn one beside each unit), given as one
-* device of 2^k fingers whose junction areas and perimeters are 2^k times the
-* unit's: the residual then scales with the weight and every step is one unit
-* less one unit residual, at the carries too.
+* An open bit still loads the node through its plate's wiring and its
+* switch's junction, about 0.8 fF per unit as drawn, so an open unit removes
+* only about 1.6 of its 2.15 fF. Each bit has 2^k unit switches (0.15 um,
+* drawn one beside each unit), given as one device of 2^k fingers whose
+* junction areas and perimeters are 2^k times the unit's, so that the
+* residual scales with the weight.
+* Bits 7 and 6 carry 12.8 and 5.2 units more than their weight. Floating
+* plates of one bank load its node less when they float together, and the
+* drawn plates of different bits couple to each other, so on the extracted
+* netlist a binary bank made the major carries about 3 mV the wrong way at
+* tt. The extra capacitance sits in the ends of those bits' rows. It is MIM
+* while the error is wiring, so the major carry moves with the MIM corner,
+* from 1.6 mean steps at ss_cold to 0.75 at ff_hot.
 * The bank node is precharged with OUT while the latch is reset, so the
-* coupling capacitor starts each strobe empty. CP fixes the node's total, so
-* that the bank's slope on OUT, (CC/(CC + CP + bank))^2, changes by under
-* 1.2 times from end to middle of the complementary code, and sets the range.
+* coupling capacitor starts each strobe empty. The bank's slope on OUT is
+* (CC/(CC + Cnode))^2, where Cnode is the bank with its wiring. The node has
+* no fixed capacitor. The complementary banks keep the summed slope flat
+* without one (about 1.3 times from end to middle of the code, in a linear
+* model of the extracted banks), and the 300 fF that stood here halved the
+* extracted range.
+* The banks are sized for the drawn wiring, so only the extracted netlist
+* gives the trim's figures. This schematic gives a range of 265 mV and steps
+* of up to 11 mV at tt.
 
 .subckt comparator_bank OUT BK CLK G7 G6 G5 G4 G3 G2 G1 G0 VDD VSS
-XCC  OUT BK cap_cmim w=18.25u l=18.25u $ coupling capacitor, about 500 fF: slope on OUT about 0.22 of a unit at mid-code
-XCP  BK VSS cap_cmim w=14.1u l=14.1u $ about 300 fF fixed: CC + CP about 1.5 times the 255-unit bank
-XMR  BK CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge: tau about 2 ns on 1.3 pF, nothing left after the 31 ns low phase
+XCC  OUT BK cap_cmim w=15.22u l=15.22u $ 350 fF: extracted range 55 mV at ss_cold, largest step 1.2 mV at ff_hot
+XMR  BK CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge: tau under 2 ns on about 1 pF, nothing left after the 31 ns low phase
 XC7  BK B7 comparator_u128
+XE7  BK B7 comparator_end7
 XC6  BK B6 comparator_u64
+XE6  BK B6 comparator_end6
 XC5  BK B5 comparator_u32
 XC4  BK B4 comparator_u16
 XC3  BK B3 comparator_u8

@@ -211,7 +211,8 @@ def tap(canvas, x0, y0, x1, y1, well=False):
 # each other and their plates of one bit are joined straight across. The top
 # edge row is bank A's and the bottom one bank B's, because a bank on both
 # edges would couple 16 fF more to the dummy rows than the other. Dummy units
-# ring the array with shorted plates, which LVS drops.
+# ring the array with shorted plates, which LVS drops, except the ends of the
+# rows in JOINED.
 
 UNIT = 1.145         # smallest square cap_cmim above MIM.f (1.30 um2)
 PITCH_X = 2.60       # Metal5 plates of different bits 0.255 apart
@@ -241,6 +242,16 @@ ROWS = [
     full("A", "6"), full("B", "6"), full("A", "7"), full("B", "7"),
 ]
 SMALL_ROWS = (7, 8)                    # the lower one's switches turned 180 degrees
+
+# The rows of bits 7 and 6 take their dummy end units (columns -1 and 32)
+# into their own bit, drawn wider than a unit: 8 ends of 3.4 fF for bit 7 and
+# 3 of 3.7 fF for bit 6 in each bank. Plates of one bank that float together
+# load its node less than a plate that floats alone, so with a binary array
+# the extracted major carries went about 3 mV the wrong way. The end widths
+# set the carries.
+JOINED = {0: (-1, 32), 1: (-1, 32), 2: (-1, 32), 3: (-1, 32), 4: (-1, 32), 5: (-1, 32),
+          10: (-1, 32), 11: (-1, 32), 12: (-1,), 13: (32,), 14: (-1, 32), 15: (-1, 32)}
+END_UNITS = {"7": ("c_end7", 1.865), "6": ("c_end6", 2.02)}
 
 
 def unit_x(column):
@@ -328,8 +339,14 @@ def unit_switch(ux, yc, turned, gate):
 
 for row in range(-1, 17):
     y = row_y(row)
+    joined = JOINED.get(row, ())
     for column in range(-1, 33):
-        plain.place("c_unit", unit_x(column), y - UNIT / 2)
+        if column in joined:
+            cell, width = END_UNITS[ROWS[row][0][1]]
+            x = unit_x(column) + (UNIT - width if column < 0 else 0.0)
+            plain.place(cell, x, y - UNIT / 2)
+        else:
+            plain.place("c_unit", unit_x(column), y - UNIT / 2)
 
     # dummy rows: one plate each side of the MIM, shorted at both ends; the
     # bottom one's top plate runs on over both sides to screen the edge row's
@@ -345,11 +362,18 @@ for row in range(-1, 17):
     groups = ROWS[row]
     banks = sorted({bank for bank, _, _, _ in groups})
 
-    # dummy columns: plates shorted to the row's own top plate
-    plain.rect("Metal5", unit_x(-1) - 1.8, y - 1.1725, unit_x(-1) + UNIT + 0.6, y + 1.1725)
-    plain.rect("Metal5", unit_x(32) - 0.6, y - 1.1725, unit_x(32) + UNIT + 1.8, y + 1.1725)
-    dummy_short(unit_x(-1) - 1.29, y)
-    dummy_short(unit_x(32) + UNIT + 1.29, y)
+    # dummy columns: plates shorted to the row's own top plate, or joined to its bit
+    end_width = END_UNITS[groups[0][1]][1] if joined else UNIT
+    if -1 in joined:
+        plain.rect("Metal5", unit_x(-1) + UNIT - end_width - 0.6, y - 1.1725, unit_x(0), y + 1.1725)
+    else:
+        plain.rect("Metal5", unit_x(-1) - 1.8, y - 1.1725, unit_x(-1) + UNIT + 0.6, y + 1.1725)
+        dummy_short(unit_x(-1) - 1.29, y)
+    if 32 in joined:
+        plain.rect("Metal5", unit_x(31) + UNIT, y - 1.1725, unit_x(32) + end_width + 0.6, y + 1.1725)
+    else:
+        plain.rect("Metal5", unit_x(32) - 0.6, y - 1.1725, unit_x(32) + UNIT + 1.8, y + 1.1725)
+        dummy_short(unit_x(32) + UNIT + 1.29, y)
 
     # top plates: whole rows out to their bank's spine, half rows split at the centre
     if banks == ["A"]:
@@ -549,28 +573,26 @@ for net, line in trim_lines.items():
 
 
 # ------------------------------------------------------------------------------
-# Coupling and fixed capacitors of each bank
+# Coupling capacitors of the banks
 # ------------------------------------------------------------------------------
-# XCP sits under its bank's spine, whose TopMetal1 is its top plate; XCC's
-# bottom plate reaches the spine through a Metal5 arm above XCP. Bank B is the
-# mirror image, so both outputs see the same coupling geometry.
+# XCC's bottom plate reaches its bank's TopMetal1 spine through a Metal5 arm.
+# The bank nodes have no fixed capacitor. The wiring already puts about 40 fF
+# from each to AC ground, and the two complementary banks keep the summed
+# slope flat without more. Bank B is the mirror image, so both outputs see the
+# same coupling geometry.
 
 CAP_TOP = 33.0
-FIXED_X = SPINE_X + 0.6
+COUPLING = 15.22                       # side of XCC, as in layout/devices.py
 COUPLING_X = SPINE_X + 16.5
 OUT_Y = 30.82                          # TopMetal1 from XCC to the latch
 
 for bank, canvas in sides.items():
-    canvas.place("c_fixed", FIXED_X, CAP_TOP - 14.1)
-    canvas.place("c_coupling", COUPLING_X, CAP_TOP - 18.25)
-    canvas.rect("TopMetal1", SPINE_X, CAP_TOP - 6.0, SPINE_X + SPINE, row_y(0) + 0.82)
-    canvas.rect("Metal5", SPINE_X, CAP_TOP + 1.2, COUPLING_X + 18.85, CAP_TOP + 2.2)
-    canvas.rect("Metal5", COUPLING_X - 0.6, CAP_TOP + 0.5, COUPLING_X + 18.85, CAP_TOP + 2.2)
+    canvas.place("c_coupling", COUPLING_X, CAP_TOP - COUPLING)
+    canvas.rect("TopMetal1", SPINE_X, CAP_TOP + 0.5, SPINE_X + SPINE, row_y(0) + 0.82)
+    canvas.rect("Metal5", SPINE_X, CAP_TOP + 1.2, COUPLING_X + COUPLING + 0.6, CAP_TOP + 2.2)
+    canvas.rect("Metal5", COUPLING_X - 0.6, CAP_TOP + 0.5, COUPLING_X + COUPLING + 0.6, CAP_TOP + 2.2)
     for index in range(3):
         canvas.box("TopVia1", SPINE_X + 0.8 + 0.95 * index, CAP_TOP + 1.7, 0.42)
-    ground = rails[bank][1]
-    canvas.via(VSS_X, 20.0, "Metal3", "Metal5")
-    ground.touch(20.0)
 
 
 # ------------------------------------------------------------------------------
@@ -730,7 +752,7 @@ for net, canvas in (("OUTA", sides["A"]), ("OUTB", sides["B"])):
     riser.touch(OUT_Y)
     x = canvas.x(riser.at)
     canvas.via(x, OUT_Y, "Metal3", "TopMetal1")
-    canvas.rect("TopMetal1", COUPLING_X + 17.0, OUT_Y - 0.82, x + 0.82, OUT_Y + 0.82)
+    canvas.rect("TopMetal1", COUPLING_X + COUPLING - 1.25, OUT_Y - 0.82, x + 0.82, OUT_Y + 0.82)
 
 
 # ------------------------------------------------------------------------------

@@ -32,10 +32,12 @@ DEVICES = [
     ("p_switch1", "pmos",   0.15,  0.13,   1),
 ]
 
+#   name          w (um)  l (um)
 CAPACITORS = [
-    ("c_unit",      1.145),
-    ("c_coupling", 18.25),
-    ("c_fixed",    14.10),
+    ("c_unit",      1.145,  1.145),
+    ("c_end7",      1.865,  1.145),
+    ("c_end6",      2.020,  1.145),
+    ("c_coupling", 15.220, 15.220),
 ]
 
 # ------------------------------------------------------------------------------
@@ -58,7 +60,7 @@ def copy(name, pcell, parameters):
 for name, pcell, width, length, fingers in DEVICES:
     copy(name, pcell, {"w": width * 1e-6, "l": length * 1e-6, "ng": fingers})
 
-for name, side in CAPACITORS:
-    copy(name, "cmim", {"w": side * 1e-6, "l": side * 1e-6})
+for name, width, length in CAPACITORS:
+    copy(name, "cmim", {"w": width * 1e-6, "l": length * 1e-6})
 
 target.write(OUTPUT)
