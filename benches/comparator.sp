@@ -21,8 +21,10 @@ setplot const
 * ---- brackets and time steps -------------------------------------------------
 * A tenth of the locked limits on the trim range (45 mV), the step (1.4 mV)
 * and the step ratio (1.5), and the largest time steps of the bisection and
-* decision transients. Against 0.5 ns and 0.05 ns at tt, these steps moved
-* no trip by more than 10 uV and the decision time by under 0.03 ns.
+* decision transients. On the extracted comparator at tt, bisection steps of
+* 1, 0.5 and 0.25 ns gave the same trim range and steps within 16 uV; a
+* hand run at 0.05 ns moved the code-255 trip by 0.10 to 0.14 mV, under a
+* tenth of the range limit but a sixth of a step.
 let span_trim  = 4.5m
 let span_step  = 0.14m
 let span_ratio = 0.15

@@ -53,7 +53,7 @@ def run(bench, corner):
 
 
 def verdict(result):
-    if not result["figures"] or any("error" in figures for figures in result["figures"]):
+    if not result["figures"] or any("error:" in figures for figures in result["figures"]):
         return "run failed"
     unmeasured = [row for row in result["rows"] if "not measured" in row]
     misses = [row for row in result["rows"] if ", missed" in row]

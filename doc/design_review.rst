@@ -8,7 +8,9 @@ nagcalsar design review
 The review of the plan found the cases R1 to R11 by reading and arithmetic,
 before any circuit was built. A second review of the plan, also done by
 reading, added the cases C1 to C4, each of which was then run on the
-schematic at tt. The table below gives each case, its severity, the fix and
+schematic at tt. A review of the first whole circuit, read from its netlists,
+benches and the captures of a whole CI run, found D1 to D6, and a review of
+the plan for the corner, layout, model and logic work found E1 to E5. The table below gives each case, its severity, the fix and
 the test or run that covers it. "Covered" means that the named bench is in CI
 now and runs at every corner its row names, on the schematic. "Waits" names
 the work that will cover it. Figures in the failing-case column come from
@@ -59,8 +61,9 @@ schematic, in the whole sign-off run that CI made on a clean clone on
      - CAL held during reset, long-channel transmission gates with a P-to-N
        short, and a settling wait of 10 cycles after reset release.
      - The calibration bench starts every run from plates 0.9 V apart with a
-       one-cycle reset. The run with both cdacs as load and reset at cycle
-       15 of a full-scale conversion waits for the corner work.
+       one-cycle reset. The restart bench runs the whole macro at ss_cold,
+       calibrates from a clean start, converts -0.9 V, resets it in cycle 15
+       and calibrates again (rows restart_trim and restart_cycles, see E2).
    * - R5
      - The SR latch loaded the trimmed outputs by its history.
      - serious
@@ -84,7 +87,10 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        the plan had no layout.
      - serious
      - Comparator layout, extraction and a configuration of kind analog.
-     - Waits for the comparator layout.
+     - signoff/comparator.toml holds DRC, LVS, extraction and the row
+       trim_range on Magic's netlist of the drawn comparator, and every
+       bench of signoff/nagcalsar.toml that holds the comparator simulates
+       its extraction with parallel devices merged.
    * - R9
      - SAMPLE fell on the edge on which the first strobe rose.
      - minor
@@ -146,3 +152,104 @@ schematic, in the whole sign-off run that CI made on a clean clone on
      - Covered by the comparator bench (hold_errors), held to 0 by the row
        decision_hold of the project's own configuration. The case held for
        the plan's NAND latch.
+   * - D1
+     - The calibration bench's ramp rose 0.075 mV a clock while strobes
+       stop for 6 of every 16 cycles, so a trip bracket across a pause was
+       0.52 mV wide and 8 of 10 ss_cold samples printed -0.072 to -0.082 mV
+       with trim codes from 108 to 149.
+     - serious
+     - The ramp moves one 48 uV step a strobe and holds through the pauses.
+       The figure script fails when the bracket between the last 0 and the
+       first 1 is wider than 0.05 mV.
+     - Calibration bench (bracket_mv printed beside residual_mv at every
+       corner and seed) and the pytest cases of a trip inside a pause,
+       which must fail.
+   * - D2
+     - The whole CI took 30 min 25 s and 202 CPU-min before any layout,
+       and the calibration bench's 30 runs of 4.5 min were two thirds of
+       it.
+     - serious
+     - A ramp only as long as its range needs, a 1 ns step and reltol of
+       3e-4 on the calibration bench (figures at two steps and three
+       tolerances in Design failures, section 15), the macro's runs on the
+       extraction with parallel devices merged (section 17), the two
+       configurations run side by side, and the faults on the restart
+       bench and on LVS.
+     - The README's bench table gives each bench's CPU time and run
+       count; the whole CI time is given in the README's results.
+   * - D3
+     - 3 of 30 comparator runs were void on "timestep too small" at node
+       vdd, which had 1 Ohm, a 2 pF bench capacitor and no decoupling of
+       the macro's own.
+     - serious
+     - See Design failures, section 18.
+     - Every comparator run of the whole sign-off run measures.
+   * - D4
+     - Power summed V times I at each pin, and VREFN's sunk charge made its
+       term negative: 19.14 uW printed, 23.0 uW as drawn at tt.
+     - minor
+     - The adc bench prints each pin's power, the magnitude of its average,
+       and their sum.
+     - adc bench (power_vdd_uw, power_vrefp_uw, power_vrefn_uw,
+       power_vcm_uw and power_uw).
+   * - D5
+     - DC code error used 1.389 of 2 LSB at tt and ff_hot, with the gain 0.09
+       to 0.31 % high from top-plate loads beyond the one-unit allowance.
+     - minor
+     - The top plates were measured by contributor (plates bench): 31.3 fF
+       beyond 512 units at tt, 19.5 fF of it in the shorting network. The
+       network was cut from 36 to 12 um of device width per plate and the
+       DAC's dummy removed, which leaves 10.0 fF. The last strobe's DAC
+       settling was within 0.008 LSB at every corner, so it plays no part.
+     - adc bench (code_error_lsb) and plates bench (top-plate capacitance
+       by contributor, shorting network settling in the row
+       short_settling).
+   * - D6
+     - The supply, references, clock, reset and the macro were typed out in
+       three benches, and the supply capacitor's comment in four.
+     - minor
+     - benches/sources.sp and benches/macro_fixture.sp hold them once; the
+       adc, ripple and restart benches include the fixture, and the
+       calibration bench the sources.
+     - Read in the decks.
+   * - E1
+     - Resizing the dummy could not mend the gain, because the whole 10.6 fF
+       dummy is worth 0.07 % against 0.09 to 0.31 %.
+     - serious
+     - Folded into D5.
+     - As D5.
+   * - E2
+     - The restart run could not see a wrong trim: CAL_DONE comes at 61
+       cycles by the counter whatever the plates do, and one conversion
+       within 2 LSB passes 4 to 6 wrong trim steps at ss_cold.
+     - serious
+     - The restart bench calibrates from a clean start and again after a
+       reset in cycle 15 of a full-scale conversion, in one run, and
+       compares the two trim codes.
+     - Restart bench at ss_cold (restart_trim at most 1 code,
+       restart_cycles at most 64), and the planted fault that wires the
+       shorting network's enable to the sampling clock, which the row
+       catches.
+   * - E3
+     - .noise on the StrongARM itself gives nothing usable.
+     - serious
+     - A stated linear stand-in for the integration phase, labelled an
+       estimate.
+     - Waits for the Python model.
+   * - E4
+     - The CI budget left the model, agreement run, flow and their faults
+       no room if the layout work ended at 30 minutes.
+     - serious
+     - This work ends within 20 minutes and 160 CPU-min, and the
+       configurations run side by side.
+     - CI wall time at each landing (README).
+   * - E5
+     - The plan dropped Metal1's parallel-run condition, so a 0.20 um gap
+       beside a 0.4 um line over a 0.9 um run, which the kit allows, would
+       have failed the project's rule script.
+     - serious
+     - Every wide-line rule is measured with its run condition, as the
+       kit's layout rules state it.
+     - layout/rules.py in the rules bench (rows latchup_ties and
+       wide_line_spacing), and its pytest cases just under and over each
+       width, space and run.

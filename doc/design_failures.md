@@ -111,8 +111,8 @@ row offset_pretrim is not measured for them. With 20 pF those three ran, but
 in a second run of all 30, ss_cold sample 5 stopped instead; a tighter charge
 tolerance also ran the three. The step collapses to 6e-22 s even with 100
 iterations a time point, so the Newton iteration itself fails there, and small
-changes of the deck move the failure between samples. The bench keeps 2 pF
-until the cause is found.
+changes of the deck move the failure between samples. Section 18 gives the
+cause and the cure.
 
 ## 14 Trim changes with supply (open)
 
@@ -146,3 +146,95 @@ at one corner at a time (`signoff sim signoff/nagcalsar.toml trim --corner C`):
 
 The next step is a tail whose current follows VDD by design rather than by
 a switch's width, and the cause of the solver's failures with a weak tail.
+
+## 15 Residual blind inside the ramp's pauses
+
+The calibration bench's ramp rose 0.075 mV a clock, but a conversion strobes
+in only 10 of its 16 cycles, so across each pause the trip bracket was
+0.52 mV wide and the printed residual, the mean of the last 0 and the first
+1, stayed near -0.08 mV for most ss_cold samples whatever their trim code.
+The ramp now moves only in the windows in which a conversion strobes, one
+48 uV step a strobe, and holds through the pauses, so every bracket is
+0.048 mV. The figure script fails when the bracket between the last 0 and
+the first 1 is wider than 0.05 mV, and a test gives it a capture whose trip
+falls in a pause. With the bracket closed the tt samples spread from -0.19
+to +0.19 mV with trim codes of 126 to 144 (schematic, 2026-12-25).
+
+The shorter ramp and a looser tolerance cut a run from 4 min 30 s to about
+100 s. At reltol 1e-4 the figures were the same at time steps of 0.2, 0.5
+and 1 ns. At 1e-3 one trip of five tt samples moved by two ramp steps
+(0.1 mV) against 1e-4 and 1e-5, and at 3e-4 by one, so the bench runs at
+3e-4 and a 1 ns step.
+
+## 16 Restart run after the conversion had ended
+
+The first restart run released its reset a quarter cycle after the edge at
+78 periods, which is where DOUT_VALID of conversion 0 rises, so the reset
+fell after the conversion rather than in its cycle 15. The reset now falls a
+quarter cycle after the edge at 77 periods, during the LSB decision, and
+DOUT_VALID stays low. A hand run with the top plates saved showed them
+0.45 V apart at the reset and within 0.4 mV of each other two cycles later,
+at ss_cold.
+
+## 17 Extracted comparator five times slower
+
+Magic writes each of the 512 trim-bank units and each unit switch as a
+device of its own. The calibration bench took 387 s at tt on that netlist
+against 76 s on the schematic, which would have put the sign-off run far
+beyond its CPU budget. layout/reduce.py merges the parallel devices of the
+extraction (summed transistor width and junctions, capacitor units with
+summed area and perimeter, shorted dummies dropped) and keeps every wiring
+capacitor. The whole-macro configuration simulates that netlist, which ran
+the same bench in 76 s with a residual 1.1 uV from the full extraction's and
+the same trim code. The comparator's own configuration signs off Magic's
+netlist unmerged.
+
+## 18 Comparator stalls were a latch near balance, not the supply
+
+The stalls of section 13 name node vdd only because it is the first node in
+the matrix that no source holds. At every stall reproduced (ss_cold samples 7
+and 10 of the old bench, sample 3 of the new one) the supply current was under
+0.1 mA and VDD steady within 0.1 mV, and a latch was resolving slowly near
+its balance point: in sample 3 the StrongARM near its trip with SB crossing
+the NOR gate's threshold, and in samples 7 and 10 the NOR latch left at
+balance (DEC and DECB near 0.55 V) by the fallback operating point and still
+unresolved at the first strobe. Deleting every supply capacitor left the
+stall at the same transient and time, and a 21 pF decoupling tile alone left
+3 of 10 ss_cold runs void. A tighter truncation-error tolerance (trtol=1
+against the default 7) cured the reproduced case and measured 33 of 33 runs
+in two whole sampled sets; trap integration still stalled 2 of 6. At tt it
+also moved trim_pos_mv from 80.57 to 81.06 mV and step_max_mv from 0.806 to
+0.777 mV, and trtol=0.5 moved them by under 0.07 mV and 1 uV, so the
+figures at the default were not converged either. The comparator fixture
+runs at trtol=1, which costs about 20 % more CPU.
+
+The macro now carries its own decoupling, two 21 pF tiles (circuit/decap.sp,
+a MOS capacitor under a cap_cmim, 40 by 56 um each) in sar_core and one in the
+comparator fixture and the calibration bench, and the benches' 2 pF
+capacitors are gone. The comparator figures with the tile and with 2 pF agreed
+within 4 uV at tt.
+
+## 19 Trim range halved by the drawn banks (partly open)
+
+The first extraction of the drawn comparator gave a trim range of 37.6 mV at
+tt against 80.6 mV on the schematic and a limit of 45 mV, with the major carry
+(code 127 to 128) running the wrong way. The schematic left out about 187 fF
+of wiring on each bank node, of which about 60 fF is top-plate fringe to the
+bottom plates that acts as part of each unit and about 71 fF runs from BKA to
+BKB, and the loading of a bank node by bottom plates that float together.
+A linear charge model of the extracted netlist matched the simulated range
+within 1 % at tt. The fixed 300 fF capacitor on each bank node had set the
+slope on OUT, which the wiring now sets, so it was removed (38.6 to 86.3 mV
+at tt in a hand run), and the coupling capacitor was cut from 500 to 350 fF
+to hold the end step at ff_hot to 1.20 mV against the 1.4 mV target. With
+a plain binary array the carry step was -3.24 mV at tt and -4.31 mV at
+ff_hot, because plates of one bank couple to each other across rows and
+beside each other in the small rows. The end units of the bit 7 and bit 6
+rows now belong to their own bit and are drawn wider (1.865 and 2.02 um by
+1.145 um), which puts the carry at 1.6, 1.3 and 0.75 mean steps at ss_cold,
+tt and ff_hot. The correction is MIM while the error is wiring, so it moves
+with the capacitor corner, and the step ratio is 2.42 at ff_hot against the
+project's target of 1.5 (pending). Drawing the correction as wiring, or
+grounded Metal5 between plates of one bank, is the next step. The schematic
+no longer predicts the trim (265 mV of range at tt), so every trim figure in
+the documents comes from the extraction.
