@@ -53,6 +53,10 @@ VRAMP RAMP 0 PWL(0 0 {tramp} 0 {tramp + 5n} {rampfrom}
 + {163.5*period} {rampfrom + 60*rampstep}   {173.5*period} {rampfrom + 70*rampstep}
 + {179.5*period} {rampfrom + 70*rampstep}   {189.5*period} {rampfrom + 80*rampstep})
 
+* The run stops a cycle and a half after the first 1 on the ramp, because
+* nothing later bears on a figure; TRIPPED marks it.
+BTRIP   TRIPPED 0 V = (time > 68.5*period) * (v(dec) > vdd/2)
+
 BRAMPP  RAMP_P 0 V = v(ramp)/2
 BRAMPN  RAMP_N 0 V = -v(ramp)/2
 RRAMPP  RAMP_P BOTTOM_P 50
@@ -91,13 +95,23 @@ XBT1 TR1 TRIM1 VDD 0 sg13g2_buf_1
 XBT0 TR0 TRIM0 VDD 0 sg13g2_buf_1
 CWK  STROBE_BUF 0 8f           $ estimated wire load of the strobe route
 
-.save v(ramp) v(clk) v(rst_n) v(strobe) v(dec) v(cal_done) v(topp) v(topn)
+.save v(tripped) v(ramp) v(clk) v(rst_n) v(strobe) v(dec) v(cal_done) v(topp) v(topn)
 .save v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .tran {tstep} {tstop}
 
+.csparam tstop = {tstop}
+
 .control
+stop when v(tripped) > 0.5
 run
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1n
+  let tnext = tlast + 1.5*period
+  delete all
+  stop when time > $&tnext
+  resume
+end
 let vdiff = v(topp) - v(topn)
 set wr_singlescale
 set wr_vecnames

@@ -80,7 +80,7 @@ let dhi[3]  = 30m
 let nbis[3] = 13
 
 *   4 to 6: codes 127, 254 and 1, one step from rows 0, 2 and 3, searched
-*   from 6 mean steps past it to one step behind, in 9 steps
+*   from 6 mean steps past it to one step behind, in 10 steps
 let code[4] = 127
 let ref[4]  = 0
 let dlo[4]  = -6
@@ -96,7 +96,7 @@ let dhi[6]  = 6
 let i = 4
 while i < 7
   let hist[i] = 1
-  let nbis[i] = 9
+  let nbis[i] = 10
   let i = i + 1
 end
 

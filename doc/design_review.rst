@@ -227,9 +227,10 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        reset in cycle 15 of a full-scale conversion, in one run, and
        compares the two trim codes.
      - Restart bench at ss_cold (restart_trim at most 1 code,
-       restart_cycles at most 64), and the planted fault that wires the
-       shorting network's enable to the sampling clock, which the row
-       catches.
+       restart_cycles at most 64). The planted fault that wires the
+       shorting network's enable to the sampling clock spoils both
+       calibrations alike and is not caught, a listed miss (Design
+       failures, section 20).
    * - E3
      - .noise on the StrongARM itself gives nothing usable.
      - serious

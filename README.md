@@ -14,7 +14,9 @@ inverters between the references. A StrongARM latch decides each bit. Its
 offset is trimmed at every start-up by an 8-bit cap_cmim load bank behind a
 series coupling capacitor on each latch output, the two banks on
 complementary codes, while a shorting network ties both comparator inputs to
-common mode. A SystemVerilog sequencer finds the trim code by successive
+common mode. The macro carries its own supply decoupling, two 21 pF tiles of
+a MOS capacitor under a cap_cmim. The comparator with its trim banks is drawn
+(135.6 by 109.0 um) and signed off on its extracted netlist. A SystemVerilog sequencer finds the trim code by successive
 approximation on majority votes of five strobes, holds it, and then converts
 continuously.
 
@@ -87,8 +89,11 @@ make setup adc
 .ci/run
 ```
 
-`make test` runs pytest and then `signoff run` on each configuration in
-signoff/. Only a run whose last line reads SIGNOFF PASS is signed off. A run
+`make test` runs pytest and then `signoff run` on both configurations in
+signoff/ side by side: signoff/nagcalsar.toml, which holds every row of the
+specification on the whole macro, and signoff/comparator.toml, which signs off
+the drawn comparator. `make crossings` runs each block's shortest bench at
+the corner crossings outside CI and writes doc/crossings.md. Only a run whose last line reads SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failure on the pending list,
 signoff/pending, which CI prints. A run that ends in SIGNOFF FAIL fails CI.
 
@@ -107,20 +112,51 @@ bench at one corner on 2026-12-24 and 2026-12-25.
 | adc | benches/adc.sp | codes of five DC inputs, power | 6 min |
 | ripple | benches/ripple.sp | code shift and oxide stress under supply ripple | 8 min 36 s |
 
+Three faults are planted by the sign-off run, each a patch in tests/faults/
+applied to a copy of the project. They are listed in the following table.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| gate-drive PMOS of the sampler with its well on VDD | sampler_drive_well.patch | sampler bench, row sampler_distortion at ss_cold |
+| one bit-6 row of trim bank A given to bank B in the layout script | row_bank_swapped.patch | LVS of the drawn comparator |
+| shorting network enabled by the sampling clock's buffer instead of CAL's | short_enable_net.patch | not caught, a listed miss (Design failures, section 20) |
+
 The comparator and trim benches run the comparator alone with its trim
 banks, the shorting network and the interface cells. The calibration, adc and
 ripple benches run the sequencer in d_cosim through a wrapper with one input
 vector and two 21-bit output vectors.
 
-## 5 Files
+## 5 Comparator layout
+
+layout/comparator.py draws the comparator and both trim banks with gdstk,
+from kit PCells that layout/devices.py makes in KLayout (`make gds`, which
+writes build/gds/comparator.gds). The two banks' 512 units and their unit
+switches share one 16 by 32 array ringed by dummy units, with each bit's rows
+centred on the array's middle row. The input pair and both cross-coupled
+pairs are common-centroid rows with dummies at their ends, the coupling
+capacitors are mirrored, and OUTA and OUTB run on TopMetal1 as a mirrored
+pair. The picture below is drawn by layout/plot.py (`make plot`).
+
+![Comparator layout](doc/comparator_layout.png)
+
+signoff/comparator.toml checks the layout against the kit's DRC deck and the
+schematic, extracts its capacitance with Magic and judges the trim range on
+that netlist at every corner. The whole-macro configuration simulates the same
+extraction with its parallel devices merged by layout/reduce.py (`make
+extracted`), which runs five times faster. layout/rules.py measures the kit's
+rule LU.b and the wide-line spacing rules with their parallel-run conditions
+on the drawn comparator, in the rules bench.
+
+## 6 Files
 
 The files of the macro are listed in the table below.
 
 | Path | Contents |
 |---|---|
-| circuit/ | one hand-written SPICE subcircuit per block: sampler, cdac, comparator, input_short, sar_core |
+| circuit/ | one hand-written SPICE subcircuit per block: sampler, cdac, comparator, input_short, decap, sar_core |
 | rtl/sar_sequencer.sv | sequencer logic |
-| benches/ | ngspice decks, the d_cosim wrapper of the sequencer, the figure scripts |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| tests/ | pytest tests of the figure scripts and of the sequencer in d_cosim |
-| doc/ | design review table and design failures |
+| layout/ | the comparator's layout script, its PCell run and picture, the merge of the extraction and the rule script |
+| benches/ | ngspice decks, the d_cosim wrapper of the sequencer, the figure scripts, the crossings configuration and script |
+| signoff/ | sign-off configurations, the specification's limits and the pending list |
+| tests/ | pytest tests of the figure, wiring, merge and rule scripts and of the sequencer in d_cosim; planted faults in tests/faults/ |
+| doc/ | design review table, design failures, corner crossings (generated) and the layout picture |

@@ -238,3 +238,17 @@ project's target of 1.5 (pending). Drawing the correction as wiring, or
 grounded Metal5 between plates of one bank, is the next step. The schematic
 no longer predicts the trim (265 mV of range at tt), so every trim figure in
 the documents comes from the extraction.
+
+## 20 Restart rows blind to a shorting network that never closes (open)
+
+The planted fault that wires the shorting network's enable to the sampling
+clock's buffer was caught by restart_trim while the comparator was a
+schematic (trim codes 255 and 0). On the drawn comparator with the macro's
+decoupling, both calibrations of the restart run end at trim code 0, so the
+two codes agree and the row passes. The rows compare the second calibration
+with the first and cannot see a fault that spoils both alike. The fault stays
+in the sign-off run as a listed miss. A row that holds the first trim code to
+the offset that the comparator bench finds, or TRIM_SATURATED low after
+calibration, would catch it. The sampler's planted fault (the gate-drive
+PMOS's well on VDD, distortion -71.5 dB at ss_cold) is the circuit fault that
+the run catches.
