@@ -15,8 +15,9 @@ the test or run that covers it. "Covered" means that the named bench is in CI
 now and runs at every corner its row names, on the schematic. "Waits" names
 the work that will cover it. Figures in the failing-case column come from
 the reviews' arithmetic. Figures in the test-or-run column come from the
-schematic, in the whole sign-off run that CI made on a clean clone on
-2026-12-25, at the nominal device models unless stated.
+whole sign-off run that CI made on a clean clone of 05b96f1 on 2026-12-25,
+with the drawn comparator extracted and the other blocks as schematics, at
+the nominal device models unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        high, removed at release. Largest step at most 1.4 mV.
      - Covered by the calibration bench (residual_mv, 3 corners x 10 seeds),
        the comparator bench (step_max_mv) and the trim bench (centring_mv,
-       -0.28 mV at tt against steps of 0.60 to 0.75 mV).
+       -0.24 mV at tt against steps of 0.67 to 0.98 mV).
    * - R3
      - Six trim bits could not give both range and step, because ID/gm of a
        short input pair collapses at ss_cold.
@@ -52,8 +53,9 @@ schematic, in the whole sign-off run that CI made on a clean clone on
      - 8-bit complementary banks behind series capacitors, 5 votes per bit,
        long-channel input pair.
      - Covered by the comparator bench (trim_pos_mv, trim_neg_mv,
-       step_max_mv, step_ratio at every corner). The crossing runs outside CI
-       wait for the corner work.
+       step_max_mv, step_ratio at every corner) and the crossing runs outside
+       CI (Corner crossings), where the range is 44.2 mV with ss
+       transistors and bcs passives (pending).
    * - R4
      - The shorting network was nearly off at ss_cold, so a reset during a
        conversion left the plates apart when the first trim vote resolved.
@@ -119,11 +121,11 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        vdd_max at the codes that cancel offsets of +30 mV and -30 mV.
      - Trim bench (trim_supply_mv_per_v), held to 12 mV/V by the row
        trim_supply of the project's own configuration. The case held and
-       is still open: the comparator moves a 30 mV trim by 23.1 mV/V at tt,
-       12.4 at ss_cold and 40.5 at ff_hot on the schematic, listed in
-       signoff/pending; a narrower tail and weaker PMOS pair met the row in
-       the trim bench but not yet in the whole macro's runs (Design
-       failures, section 14).
+       is still open: the drawn comparator moves a 30 mV trim by 19.7 mV/V
+       at tt, 10.3 at ss_cold and 32.4 at ff_hot, listed in signoff/pending;
+       a narrower tail and weaker PMOS pair met the row in the trim bench
+       on the schematic but not in the whole macro's runs (Design failures,
+       section 14).
    * - C2
      - A one-cycle reset during operation starts calibration with the top
        plates still apart.
@@ -133,7 +135,7 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        cycles after release.
      - Covered by the calibration bench, which starts from plates 0.9 V apart
        with a one-cycle reset (61 cycles to CAL_DONE and a residual of
-       -0.08 mV at tt). The case held for the plan, which counted reset time
+       -0.10 mV at tt). The case held for the plan, which counted reset time
        in the settling budget.
    * - C3
      - A fast gate boost overstresses the switch oxide on the top-plate side
@@ -176,14 +178,18 @@ schematic, in the whole sign-off run that CI made on a clean clone on
        configurations run side by side, and the faults on the restart
        bench and on LVS.
      - The README's bench table gives each bench's CPU time and run
-       count; the whole CI time is given in the README's results.
+       count. The whole CI took 152 CPU-min, within the 160 aimed at, but
+       24 min 33 s on 8 cores, above the 20 minutes aimed at (pending).
    * - D3
      - 3 of 30 comparator runs were void on "timestep too small" at node
        vdd, which had 1 Ohm, a 2 pF bench capacitor and no decoupling of
        the macro's own.
      - serious
-     - See Design failures, section 18.
-     - Every comparator run of the whole sign-off run measures.
+     - The stalls came from latches resolving near balance, not from the
+       supply; the comparator fixture runs at trtol=1, and the macro carries
+       two 21 pF decoupling tiles in place of the bench capacitors (Design
+       failures, section 18).
+     - All 33 comparator runs of the whole sign-off run measured.
    * - D4
      - Power summed V times I at each pin, and VREFN's sunk charge made its
        term negative: 19.14 uW printed, 23.0 uW as drawn at tt.
@@ -241,9 +247,10 @@ schematic, in the whole sign-off run that CI made on a clean clone on
      - The CI budget left the model, agreement run, flow and their faults
        no room if the layout work ended at 30 minutes.
      - serious
-     - This work ends within 20 minutes and 160 CPU-min, and the
-       configurations run side by side.
-     - CI wall time at each landing (README).
+     - The configurations run side by side, and the CPU time is held to
+       160 CPU-min.
+     - CI time at each landing (README): 152 CPU-min and 24 min 33 s,
+       above the 20-minute aim (pending).
    * - E5
      - The plan dropped Metal1's parallel-run condition, so a 0.20 um gap
        beside a 0.4 um line over a 0.9 um run, which the kit allows, would

@@ -37,44 +37,59 @@ continuously.
 
 ## 2 Results
 
-The figures below come from simulations of the schematic, with no layout
-parasitics beyond the estimated wire loads. All come from one whole sign-off
-run as CI makes it (`.ci/run`, which runs `signoff run` on
-signoff/nagcalsar.toml) on a clean clone on 2026-12-25, at the nominal device
-models unless a range over mismatch samples is given. The rows are those of
-the specification and of the project's own configuration,
-signoff/nagcalsar.toml.
+The figures below come from one whole sign-off run as CI makes it (`.ci/run`
+on a clean clone of commit 05b96f1 on 2026-12-25, with an empty HOME). It
+took 24 min 33 s on 8 cores and 152 CPU-minutes. Each row is given at the
+nominal device models unless a range over mismatch samples is given. The
+source column says which netlist the figure comes from: "extracted
+comparator" means that the drawn comparator's extraction, with its parallel
+devices merged, stands in for the comparator while the other blocks are
+schematics; signoff's own table calls these rows "on the schematic" for that
+reason.
 
-| Row | Bench figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| sampler_on_resistance | sampler.ron_max_ohm | at most 500 Ohm | 64.2 | 85.1 | 62.8 |
-| sampler_drain_source | sampler.vds_max_v | at most 1.65 V | 1.352 | 1.402 | 1.482 |
-| sampler_oxide | sampler.oxide_max_v | at most 1.65 V | 1.492 | 1.497 | 1.510 |
-| sampler_distortion | sampler.thd_db | at most -72 dB | -85.9 | -80.7 | -89.8 |
-| offset_pretrim | comparator.offset_mv | reported | 0.296; -5.27 to 8.36 (10 samples) | 0.216; -5.35 to 7.74 (8 of 10 samples) | 0.388; -5.69 to 9.40 (9 of 10 samples) |
-| trim_range_positive | comparator.trim_pos_mv | at least 45 mV | 79.35 | 57.9 | 104.1 |
-| trim_range_negative | comparator.trim_neg_mv | at most -45 mV | -79.98 | -58.4 | -104.8 |
-| trim_step | comparator.step_max_mv | at most 1.4 mV | 0.753 | 0.571 | 1.005 |
-| trim_step_ratio | comparator.step_ratio | at most 1.5 | 1.254 | 1.309 | 1.285 |
-| decision_time | comparator.decision_ns | at most 12 ns | 3.65 | 5.88 | 2.73 |
-| decision_hold | comparator.hold_errors | at most 0 | 0 | 0 | 0 |
-| trim_supply | trim.trim_supply_mv_per_v | at most 12 mV/V | 23.1 (missed) | 12.4 (missed) | 40.5 (missed) |
-| offset_residual | calibration.residual_mv | within ±1.76 mV | -0.082 to 0.297 (10 samples) | -0.082 to -0.072 (10 samples) | -0.445 to 0.300 (10 samples) |
-| calibration_cycles | calibration.cycles | at most 64 | 61 | 61 | 61 |
-| dc_codes_typical, dc_codes | adc.code_error_lsb | at most 2 LSB | 1.389 | 0.5 | 1.389 |
-| power | adc.power_uw | at most 200 uW at tt | 19.1 | 18.3 (not judged) | 23.1 (not judged) |
-| supply_ripple | ripple.code_shift_lsb | at most 1 LSB | 0 | 0 | 0 |
-| ripple_oxide | ripple.oxide_max_v | at most 1.65 V | 1.155 | 1.081 | 1.221 |
+| Row | Bench figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| sampler_on_resistance | sampler.ron_max_ohm | at most 500 Ohm | 64.2 | 85.1 | 62.9 | schematic |
+| sampler_drain_source | sampler.vds_max_v | at most 1.65 V | 1.352 | 1.402 | 1.482 | schematic |
+| sampler_oxide | sampler.oxide_max_v | at most 1.65 V | 1.492 | 1.497 | 1.510 | schematic |
+| sampler_distortion | sampler.thd_db | at most -72 dB | -85.9 | -80.7 | -89.8 | schematic |
+| offset_pretrim | comparator.offset_mv | reported | -2.65 to 5.94 (10 samples) | -2.12 to 6.13 (10 samples) | -3.05 to 7.41 (10 samples) | extracted comparator (merged), others schematic |
+| trim_range_positive | comparator.trim_pos_mv | at least 45 mV | 70.41 | 54.87 | 84.72 | extracted comparator (merged), others schematic |
+| trim_range_negative | comparator.trim_neg_mv | at most -45 mV | -71.08 | -55.58 | -85.23 | extracted comparator (merged), others schematic |
+| trim_range | comparator.trim_range_mv | at least 45 mV | 67.97 | 53.91 | 82.03 | extracted comparator, Magic's whole netlist (signoff/comparator.toml) |
+| trim_step | comparator.step_max_mv | at most 1.4 mV | 0.983 | 0.773 | 1.195 | extracted comparator (merged), others schematic |
+| trim_step_ratio | comparator.step_ratio | at most 1.5 | 1.471 | 1.101 | 2.446 (missed) | extracted comparator (merged), others schematic |
+| decision_time | comparator.decision_ns | at most 12 ns | 3.33 | 6.17 | 2.48 | extracted comparator (merged), others schematic |
+| decision_hold | comparator.hold_errors | at most 0 | 0 | 0 | 0 | extracted comparator (merged), others schematic |
+| trim_supply | trim.trim_supply_mv_per_v | at most 12 mV/V | 19.7 (missed) | 10.3 | 32.4 (missed) | extracted comparator (merged), others schematic |
+| offset_residual | calibration.residual_mv | within ±1.76 mV | -0.291 to 0.238 (10 samples) | -0.007 to 0.187 (10 samples) | -0.195 to 0.380 (10 samples) | extracted comparator (merged), others schematic |
+| calibration_cycles | calibration.cycles | at most 64 | 61 | 61 | 61 | extracted comparator (merged), others schematic |
+| dc_codes_typical, dc_codes | adc.code_error_lsb | at most 2 LSB | 0.5 | 0.5 | 0.5 | extracted comparator (merged), others schematic |
+| power | adc.power_uw | at most 200 uW at tt | 24.4 | not judged | not judged | extracted comparator (merged), others schematic |
+| supply_ripple | ripple.code_shift_lsb | at most 1 LSB | 0 | 0 | 0 | extracted comparator (merged), others schematic |
+| ripple_oxide | ripple.oxide_max_v | at most 1.65 V | 1.155 | 1.081 | 1.221 | extracted comparator (merged), others schematic |
+| restart_trim | restart.trim_difference | at most 1 code, at ss_cold | not run | 0 | not run | extracted comparator (merged), others schematic |
+| restart_cycles | restart.cycles | at most 64, at ss_cold | not run | 61 | not run | extracted comparator (merged), others schematic |
+| short_settling | plates.settle_ns | at most 625 ns | 109 | 331 | 77 | extracted comparator (merged), others schematic |
+| latchup_ties | rules.lu_b_violations | at most 0 | 0 | - | - | drawn comparator |
+| wide_line_spacing | rules.wide_space_violations | at most 0 | 0 | - | - | drawn comparator |
 
 At tt the five DC inputs of -0.8, -0.4, 0, +0.4 and +0.8 V convert to codes
-56, 284, 512, 740 and 968; at ss_cold to 56, 284, 511, 739 and 967. The
-comparator bench ran ten mismatch samples at each corner. Three of the thirty
-(ss_cold samples 7 and 10, ff_hot sample 3) stopped on ngspice's "timestep too
-small" at the supply node while the latch fired, so the stretch row
-offset_pretrim, which has no limit, is reported over the other 27; signoff
-notes it as not measured. The trim's change with supply misses its limit at
-every corner and stands on the pending list, together with the rows whose
-benches are not built yet.
+56, 284, 512, 739 and 967, and the power divides into 9.82 uW from VDD,
+12.65 uW from VREFP, 1.93 uW sunk by VREFN and none from VCM, each pin counted
+as drawn. The drawn comparator has zero DRC errors, matches its schematic in
+LVS (577 devices and 15 ports), covers 14,781 um² and carries 1,267 fF of
+wiring. OUTA carries 24.56 fF of wiring and OUTB 24.34 fF, a difference of
+0.21 fF or 0.14 mean trim steps. All 30 mismatch runs of the comparator bench
+and of the calibration bench measured. The trim's change with supply and the
+step ratio at ff_hot miss their limits and stand on the pending list,
+together with the rows whose benches are not built yet. The trim figures
+come from the extraction only: the schematic, without the banks' wiring,
+gives a range of 265 mV and steps of up to 10.8 mV at tt.
+
+The sign-off run's wall time is above the 20 minutes aimed at: the two
+configurations' simulations take 20 min 40 s side by side and the planted
+faults 3 min after them.
 
 ## 3 Getting started
 
@@ -99,18 +114,23 @@ signoff/pending, which CI prints. A run that ends in SIGNOFF FAIL fails CI.
 
 ## 4 Benches
 
-Each bench is a plain ngspice deck in benches/. The table lists the CPU time
-of one run on one thread at tt, as measured in `signoff sim` runs of one
-bench at one corner on 2026-12-24 and 2026-12-25.
+Each bench is a plain ngspice deck in benches/, or a script where stated. The
+table lists the CPU time of one run on one thread at tt, measured in
+`signoff sim` runs of one bench at one corner on 2026-12-25 with the drawn
+comparator extracted, and the number of runs that one sign-off run makes.
 
-| Bench | Deck | Figures | Run time at tt |
-|---|---|---|---|
-| sampler | benches/sampler.sp | oxide and drain-source stress, on-resistance, distortion | 42 s |
-| comparator | benches/comparator.sp | offset, trim range and steps, history, decision time, hold | 1 min 45 s |
-| trim | benches/trim.sp | trip point of a ±30 mV trim at vdd_min and vdd_max | 1 min 50 s |
-| calibration | benches/calibration.sp | residual offset, cycles and trim code after a one-cycle reset | 4 min 30 s |
-| adc | benches/adc.sp | codes of five DC inputs, power | 6 min |
-| ripple | benches/ripple.sp | code shift and oxide stress under supply ripple | 8 min 36 s |
+| Bench | Deck | Figures | CPU time at tt | Runs |
+|---|---|---|---|---|
+| sampler | benches/sampler.sp | oxide and drain-source stress, on-resistance, distortion | 45 s | 3, and 3 for a fault |
+| comparator | benches/comparator.sp | offset, trim range and steps, history, decision time, hold, OUTA and OUTB wiring | 1 min 45 s | 33 |
+| trim | benches/trim.sp | trip point of a ±30 mV trim at vdd_min and vdd_max | 2 min 25 s | 3 |
+| calibration | benches/calibration.sp | residual offset, cycles and trim code after a one-cycle reset | 53 s | 33 |
+| adc | benches/adc.sp | codes of five DC inputs, power of each pin | 5 min | 3 |
+| ripple | benches/ripple.sp | code shift and oxide stress under supply ripple | 6 min 30 s | 3 |
+| restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion | 4 min | 1, and 1 for a fault |
+| plates | benches/plates.sp | top-plate capacitance by contributor, shorting network settling | 13 s | 3 |
+| rules | layout/rules.py (script) | LU.b and wide-line spacing violations of the drawn comparator | 1 s | 1 |
+| comparator (signoff/comparator.toml) | benches/trim_range.sp | trim range on Magic's whole netlist of the drawn comparator | 2 min 30 s | 3 |
 
 Three faults are planted by the sign-off run, each a patch in tests/faults/
 applied to a copy of the project. They are listed in the following table.

@@ -157,14 +157,18 @@ The ramp now moves only in the windows in which a conversion strobes, one
 48 uV step a strobe, and holds through the pauses, so every bracket is
 0.048 mV. The figure script fails when the bracket between the last 0 and
 the first 1 is wider than 0.05 mV, and a test gives it a capture whose trip
-falls in a pause. With the bracket closed the tt samples spread from -0.19
-to +0.19 mV with trim codes of 126 to 144 (schematic, 2026-12-25).
+falls in a pause. With the bracket closed, the whole sign-off run of
+05b96f1 (extracted comparator) gave residuals from -0.29 to +0.24 mV over
+the ten tt samples, and every bracket was 0.048 mV.
 
 The shorter ramp and a looser tolerance cut a run from 4 min 30 s to about
 100 s. At reltol 1e-4 the figures were the same at time steps of 0.2, 0.5
 and 1 ns. At 1e-3 one trip of five tt samples moved by two ramp steps
 (0.1 mV) against 1e-4 and 1e-5, and at 3e-4 by one, so the bench runs at
-3e-4 and a 1 ns step.
+3e-4 and a 1 ns step. The run now also stops a cycle and a half after the
+first 1 on the ramp, which nothing later bears on. At ss_cold its ten
+samples printed the same residuals and trim codes as full-length runs, in
+about 60 % of the time.
 
 ## 16 Restart run after the conversion had ended
 
