@@ -82,7 +82,7 @@ test: cosim extracted
 	exit $$status
 
 crossings: cosim extracted
-	python3 benches/crossings.py -j 6
+	python3 benches/crossings.py -j 8
 
 # ------------------------------------------------------------------------------
 # Housekeeping

@@ -72,8 +72,9 @@ def write(results):
         "",
         "# Corner crossings",
         "",
-        f"Each block's shortest bench was run once on the schematic, without mismatch, "
-        f"at each crossing below, by `make crossings` on {datetime.date.today().isoformat()}. "
+        f"Each block's shortest bench was run once, without mismatch, at each crossing below, "
+        f"by `make crossings` on {datetime.date.today().isoformat()}, with the drawn comparator's "
+        f"extraction (parallel devices merged) and the other blocks as schematics. "
         f"The configuration is {CONFIG}.",
         "",
         "The crossings are listed in the following table.",

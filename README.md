@@ -87,6 +87,14 @@ together with the rows whose benches are not built yet. The trim figures
 come from the extraction only: the schematic, without the banks' wiring,
 gives a range of 265 mV and steps of up to 10.8 mV at tt.
 
+Outside CI, `make crossings` ran the sampler, comparator, trim, calibration
+and adc benches once at each corner crossing that the specification's ranges
+allow (Corner crossings). Every sampler, calibration and adc row held there.
+The drawn comparator's trim range falls to 44.2 mV with ss transistors and
+bcs passives, and its largest step reaches 1.51 mV at ff, 125 C and 1.08 V.
+Both stand on the pending list with the step ratio and the trim's change with
+supply at the crossings.
+
 The sign-off run's wall time is above the 20 minutes aimed at: the two
 configurations' simulations take 20 min 40 s side by side and the planted
 faults 3 min after them.
@@ -108,9 +116,10 @@ make setup adc
 signoff/ side by side: signoff/nagcalsar.toml, which holds every row of the
 specification on the whole macro, and signoff/comparator.toml, which signs off
 the drawn comparator. `make crossings` runs each block's shortest bench at
-the corner crossings outside CI and writes doc/crossings.md. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-that ends in SIGNOFF OPEN has every failure on the pending list,
-signoff/pending, which CI prints. A run that ends in SIGNOFF FAIL fails CI.
+the corner crossings outside CI and writes doc/crossings.md. Only a run
+whose last line reads SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI
+prints. A run that ends in SIGNOFF FAIL fails CI.
 
 ## 4 Benches
 
