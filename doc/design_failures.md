@@ -256,3 +256,27 @@ the offset that the comparator bench finds, or TRIM_SATURATED low after
 calibration, would catch it. The sampler's planted fault (the gate-drive
 PMOS's well on VDD, distortion -71.5 dB at ss_cold) is the circuit fault that
 the run catches.
+
+## 21 Drawing the comparator
+
+- The 1.14 um unit capacitor is 0.0004 um² under the kit's smallest MIM area
+  (MIM.f). The unit is 1.145 um in the schematic and the layout.
+- LVS first failed because the rows of one multi-row bit were not joined. One
+  Metal3 column per such bit joins them.
+- Bank A held both edge rows of the array, so its node carried 17 fF more to
+  the dummy rows than bank B's. The row order now gives each bank one edge.
+- OUTA carried 1.26 fF less than OUTB, from one-sided NOR gates, the track
+  order and unequal risers. Mirrored gates, a symmetric track order and equal
+  risers leave +0.21 fF (0.14 mean trim steps).
+- With the unit switches at the array's edge, bit 1 carried 41 fF of wiring on
+  4 fF of capacitance and the small steps were wrong. Each unit now has its
+  own switch drawn under it.
+- Off-grid vias, via end caps and wide-Metal5 spacing failed DRC on the way
+  and were redrawn.
+
+## 22 Top-plate capacitance first read without the capacitor's corners
+
+The first plates bench computed the DAC unit from its area and perimeter
+alone, which left out the capacitor's temperature term and put the excess
+capacitance at ss_cold and ff_hot off by 4 to 5 fF. The bench now measures one
+unit in the same deck, so the unit and the plates share every corner term.
