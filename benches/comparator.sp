@@ -14,6 +14,20 @@ nagcalsar comparator bench: offset, trim range and steps, decision time, hold
 
 .include benches/comparator_fixture.sp
 
+* ------------------------------------------------------------------------------
+* Mismatch probe
+* ------------------------------------------------------------------------------
+* Two identical transistors, each on its own source, apart from the circuit.
+* On nominal models their currents agree to the last digit; in a mismatch
+* sample they differ by about 2 % (3.9 mV threshold sigma on 1 um by 1 um).
+* They come after the fixture, so that the comparator's draws are unchanged.
+
+VPA  PROBE_A 0 {vdd}
+VPB  PROBE_B 0 {vdd}
+XMPA PROBE_A PROBE_A 0 0 sg13_lv_nmos w=1u l=1u
+XMPB PROBE_B PROBE_B 0 0 sg13_lv_nmos w=1u l=1u
+.save i(vpa) i(vpb)
+
 .control
 set noaskquit
 setplot const
@@ -32,20 +46,41 @@ let tbis       = 1n
 let tfine      = 0.5n
 let bad        = 0
 
+* ---- mismatch samples --------------------------------------------------------
+* A mismatch sample serves the offset row alone, so it finds rows 0 and 1,
+* prints offset_mv and history_mv, and ends: 21 transients instead of 82. The
+* trim, step and decision rows are judged on the nominal runs. The probe pair
+* tells the two apart.
+op
+set lp = $curplot
+setplot const
+let probe = abs({$lp}.i(vpa) - {$lp}.i(vpb))/abs({$lp}.i(vpa))
+destroy $lp
+let sample = 0
+if probe > 1e-6
+  let sample = 1
+end
+let pp = 100*probe
+echo "probe pair currents differ by $&pp %, mismatch sample: $&sample"
+
 * ---- rows --------------------------------------------------------------------
 * Each row: trim code, history sign, and a bracket [lo, hi] about the trip of
 * row ref (or zero for ref = -1). Rows 4 to 6 give their bracket in mean trim
 * steps, (trip at code 255 less trip at code 0)/255. One bisection step is one
 * two-strobe transient, and the final bracket is the span over 2^nbis.
+let nrow  = 7
 let ntrip = 7
-let code  = 0*vector(ntrip)
-let hist  = 0*vector(ntrip)
-let ref   = 0*vector(ntrip)
-let dlo   = 0*vector(ntrip)
-let dhi   = 0*vector(ntrip)
-let nbis  = 0*vector(ntrip)
-let trip  = 0*vector(ntrip)
-let width = 0*vector(ntrip)
+if sample = 1
+  let ntrip = 2
+end
+let code  = 0*vector(nrow)
+let hist  = 0*vector(nrow)
+let ref   = 0*vector(nrow)
+let dlo   = 0*vector(nrow)
+let dhi   = 0*vector(nrow)
+let nbis  = 0*vector(nrow)
+let trip  = 0*vector(nrow)
+let width = 0*vector(nrow)
 
 *   0: reset code after a one, -40 to +40 mV in 14 steps, 4.9 uV
 let code[0] = 128
@@ -186,6 +221,22 @@ while i < ntrip
   let wuv = 1e6*width[i]
   echo "row $&i at code $&c0: trip $&tmv mV, bracket $&wuv uV"
   let i = i + 1
+end
+
+* ---- offset alone, for a mismatch sample -------------------------------------
+if sample = 1
+  if bad > 0
+    echo "error: $&bad failed checks, no figures printed"
+    quit 1
+  end
+  let offset = 1e3*(trip[0] + trip[1])/2
+  let histmv = 1e3*(trip[0] - trip[1])
+  let bmv = 1e3*(width[0] + width[1])
+  echo "mismatch sample: rows 0 and 1 only"
+  echo "bracket of history_mv: $&bmv mV, half that of offset_mv"
+  echo "offset_mv = $&offset"
+  echo "history_mv = $&histmv"
+  quit 0
 end
 
 * ---- figures and their brackets ----------------------------------------------

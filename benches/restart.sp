@@ -29,7 +29,9 @@ VIN     IN_DIFF 0 {vrefn - vrefp}
 .save v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
-.tran 0.5n {tstop}
+* At ss_cold, steps of 0.5 and 1 ns gave the same codes (127 and 127) and
+* cycles (61), in 210 and 184 s of CPU.
+.tran 1n {tstop}
 
 .control
 run
