@@ -15,7 +15,7 @@ the test or run that covers it. "Covered" means that the named bench is in CI
 now and runs at every corner its row names, on the schematic. "Waits" names
 the work that will cover it. Figures in the failing-case column come from
 the reviews' arithmetic. Figures in the test-or-run column come from the
-whole sign-off run that CI made on a clean clone of 05b96f1 on 2026-12-25,
+whole sign-off run that CI made on a clean clone of 85b6db4 on 2026-12-25,
 with the drawn comparator extracted and the other blocks as schematics, at
 the nominal device models unless stated.
 
@@ -175,11 +175,13 @@ the nominal device models unless stated.
        3e-4 on the calibration bench (figures at two steps and three
        tolerances in Design failures, section 15), the macro's runs on the
        extraction with parallel devices merged (section 17), the two
-       configurations run side by side, and the faults on the restart
-       bench and on LVS.
+       configurations run side by side, the faults on the restart
+       bench and on LVS, the comparator bench finding only the offset in
+       a mismatch sample (21 transients of its 82), and the restart run at
+       a 1 ns step (the same codes as at 0.5 ns).
      - The README's bench table gives each bench's CPU time and run
-       count. The whole CI took 152 CPU-min, within the 160 aimed at, but
-       24 min 33 s on 8 cores, above the 20 minutes aimed at (pending).
+       count. The whole CI took 18 min 37 s on 8 cores and 112 CPU-min,
+       within the 20 minutes and 160 CPU-min aimed at.
    * - D3
      - 3 of 30 comparator runs were void on "timestep too small" at node
        vdd, which had 1 Ohm, a 2 pF bench capacitor and no decoupling of
@@ -249,8 +251,7 @@ the nominal device models unless stated.
      - serious
      - The configurations run side by side, and the CPU time is held to
        160 CPU-min.
-     - CI time at each landing (README): 152 CPU-min and 24 min 33 s,
-       above the 20-minute aim (pending).
+     - CI time at each landing (README): 18 min 37 s and 112 CPU-min.
    * - E5
      - The plan dropped Metal1's parallel-run condition, so a 0.20 um gap
        beside a 0.4 um line over a 0.9 um run, which the kit allows, would

@@ -38,8 +38,8 @@ continuously.
 ## 2 Results
 
 The figures below come from one whole sign-off run as CI makes it (`.ci/run`
-on a clean clone of commit 05b96f1 on 2026-12-25, with an empty HOME). It
-took 24 min 33 s on 8 cores and 152 CPU-minutes. Each row is given at the
+on a clean clone of commit 85b6db4 on 2026-12-25, with an empty HOME). It
+took 18 min 37 s on 8 cores and 112 CPU-minutes. Each row is given at the
 nominal device models unless a range over mismatch samples is given. The
 source column says which netlist the figure comes from: "extracted
 comparator" means that the drawn comparator's extraction, with its parallel
@@ -95,9 +95,8 @@ bcs passives, and its largest step reaches 1.51 mV at ff, 125 C and 1.08 V.
 Both stand on the pending list with the step ratio and the trim's change with
 supply at the crossings.
 
-The sign-off run's wall time is above the 20 minutes aimed at: the two
-configurations' simulations take 20 min 40 s side by side and the planted
-faults 3 min after them.
+In that run the two configurations' simulations took 15 min 18 s side by
+side, and the planted faults 2 min 32 s after them.
 
 ## 3 Getting started
 
@@ -131,12 +130,12 @@ comparator extracted, and the number of runs that one sign-off run makes.
 | Bench | Deck | Figures | CPU time at tt | Runs |
 |---|---|---|---|---|
 | sampler | benches/sampler.sp | oxide and drain-source stress, on-resistance, distortion | 45 s | 3, and 3 for a fault |
-| comparator | benches/comparator.sp | offset, trim range and steps, history, decision time, hold, OUTA and OUTB wiring | 1 min 45 s | 33 |
+| comparator | benches/comparator.sp | offset, trim range and steps, history, decision time, hold, OUTA and OUTB wiring; offset and history alone in a mismatch sample | 1 min 34 s, 24 s a mismatch sample | 3, and 30 mismatch samples |
 | trim | benches/trim.sp | trip point of a ±30 mV trim at vdd_min and vdd_max | 2 min 25 s | 3 |
 | calibration | benches/calibration.sp | residual offset, cycles and trim code after a one-cycle reset | 53 s | 33 |
 | adc | benches/adc.sp | codes of five DC inputs, power of each pin | 5 min | 3 |
 | ripple | benches/ripple.sp | code shift and oxide stress under supply ripple | 6 min 30 s | 3 |
-| restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion | 4 min | 1, and 1 for a fault |
+| restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion | 3 min 4 s at ss_cold | 1, and 1 for a fault |
 | plates | benches/plates.sp | top-plate capacitance by contributor, shorting network settling | 13 s | 3 |
 | rules | layout/rules.py (script) | LU.b and wide-line spacing violations of the drawn comparator | 1 s | 1 |
 | comparator (signoff/comparator.toml) | benches/trim_range.sp | trim range on Magic's whole netlist of the drawn comparator | 2 min 30 s | 3 |
