@@ -3,10 +3,10 @@
 # ==============================================================================
 
 COSIM_DIR     = build/cosim
-COSIM_SOURCES = benches/cosim/sar_sequencer_cosim.sv rtl/sar_sequencer.sv
+COSIM_SOURCES = benches/cosim/sar_sequencer_cosim.sv rtl/sar_sequencer.sv rtl/sar_clock_gate.sv
 KIT_KLAYOUT   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup cosim gds plot extracted adc test crossings clean
+.PHONY: all setup cosim flow gds plot extracted adc test crossings model-runs model-long datasheet clean
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -27,6 +27,15 @@ $(COSIM_DIR)/sar_sequencer_cosim.so: $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module sar_sequencer_cosim $(addprefix ../../,$(COSIM_SOURCES))
 	test "$$(grep -o '[a-z_]*,[0-9]*,0' $(COSIM_DIR)/_obj_dir/outputs.h | tr '\n' ' ')" = "out_upper,20,0 out_lower,20,0 "
 	mv $(COSIM_DIR)/.so $@
+
+# ------------------------------------------------------------------------------
+# Sequencer layout
+# ------------------------------------------------------------------------------
+# The kit's stock ORFS flow routes the sequencer in build/flow on two threads
+# and prints its slack, violations and power.
+
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Comparator layout
@@ -63,7 +72,7 @@ extracted: gds
 # benches at the corner crossings, outside CI, and writes doc/crossings.md.
 
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 	$(MAKE) cosim
 
 adc: cosim extracted
@@ -83,6 +92,27 @@ test: cosim extracted
 
 crossings: cosim extracted
 	python3 benches/crossings.py -j 8
+
+# ------------------------------------------------------------------------------
+# Model and datasheet runs
+# ------------------------------------------------------------------------------
+# model-long runs the model's own decks at every corner, then a 65536-point
+# spectrum and 2000 mismatch draws on each record, and writes the results,
+# misses too, into doc/model_long.md. datasheet makes the datasheet's curves
+# from the model at every corner, a trim sweep and the agreement run at tt.
+
+MODEL_RUNS = build/signoff/datasheet_model/spec/model
+
+model-runs: cosim extracted
+	signoff sim signoff/nagcalsar.toml model --out build/signoff/datasheet_model -j 3
+
+model-long: model-runs
+	python3 -m model.record_long $(MODEL_RUNS) doc/model_long.md
+
+datasheet: model-runs
+	signoff sim signoff/nagcalsar.toml sweep --corner tt --out build/signoff/datasheet_sweep -j 1
+	signoff sim signoff/nagcalsar.toml agreement --corner tt --out build/signoff/datasheet_agreement -j 1
+	python3 -m model.plots
 
 # ------------------------------------------------------------------------------
 # Housekeeping

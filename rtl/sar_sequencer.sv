@@ -157,9 +157,15 @@ module sar_sequencer #(
   // Outputs
   // ---------------------------------------------------------------------------
   // Both enables change only while CLK is low, so STROBE is a clean copy of
-  // the high phases. SAMPLE ends on the falling edge of cycle 4, half a cycle
-  // before its rising-edge window closes.
-  assign STROBE         = CLK & strobe_enable;
+  // the high phases. The strobe's gate is a cell of its own, which the flow
+  // times as a clock gate. SAMPLE ends on the falling edge of cycle 4, half a
+  // cycle before its rising-edge window closes.
+  sar_clock_gate strobe_gate (
+    .CLK    (CLK),
+    .ENABLE (strobe_enable),
+    .GATED  (STROBE)
+  );
+
   assign SAMPLE         = sample_window & !sample_end;
   assign TRIM_SATURATED = CAL_DONE & ((&TRIM) | !(|TRIM));
 
