@@ -18,6 +18,7 @@ from model.converter import (convert, dnl_draws, dnl_yield_pct, load_parameters,
                              square_ripple, transition_levels)
 from model.dac import drawn, nominal
 from model.measure import dnl, sndr_db
+from model.run import command
 
 LONG_SAMPLES    = 65536
 LONG_CYCLES     = 32749   # prime, near Nyquist
@@ -63,17 +64,7 @@ def long_figures(parameters, seed=1):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m model.long PARAMS.json", file=sys.stderr)
-        return 2
-    try:
-        results = long_figures(load_parameters(arguments[0]))
-    except ValueError as error:
-        print(f"model long run: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(arguments, long_figures, "model.long")
 
 
 if __name__ == "__main__":

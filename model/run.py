@@ -11,18 +11,23 @@ import sys
 from model.converter import figures, load_parameters
 
 
-def main(arguments):
+def command(arguments, compute, name):
+    """Prints compute(record) for the one record named in arguments, as figures."""
     if len(arguments) != 1:
-        print("usage: python3 -m model.run PARAMS.json", file=sys.stderr)
+        print(f"usage: python3 -m {name} PARAMS.json", file=sys.stderr)
         return 2
     try:
-        results = figures(load_parameters(arguments[0]))
+        results = compute(load_parameters(arguments[0]))
     except ValueError as error:
-        print(f"model run: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return command(arguments, figures, "model.run")
 
 
 if __name__ == "__main__":
