@@ -8,16 +8,16 @@ nagcalsar design review
 The review of the plan found the cases R1 to R11 by reading and arithmetic,
 before any circuit was built. A second review of the plan, also done by
 reading, added the cases C1 to C4, each of which was then run on the
-schematic at tt. A review of the first whole circuit, read from its netlists,
-benches and the captures of a whole CI run, found D1 to D6, and a review of
-the plan for the corner, layout, model and logic work found E1 to E5. The table below gives each case, its severity, the fix and
-the test or run that covers it. "Covered" means that the named bench is in CI
-now and runs at every corner its row names, on the schematic. "Waits" names
-the work that will cover it. Figures in the failing-case column come from
-the reviews' arithmetic. Figures in the test-or-run column come from the
-whole sign-off run that CI made on a clean clone of 85b6db4 on 2026-12-25,
-with the drawn comparator extracted and the other blocks as schematics, at
-the nominal device models unless stated.
+schematic at tt. A review of the first whole circuit, read from its
+netlists, benches and the captures of a whole CI run, found D1 to D6, and a
+review of the plan for the corner, layout, model and logic work found E1 to
+E5. The table below gives each case, its severity, the fix and the test or
+run that covers it. "Covered" means that the named bench is in CI now and
+runs at every corner its row names, on the schematic. Figures in the
+failing-case column come from the reviews' arithmetic. Figures in the
+test-or-run column come from the whole sign-off run that CI made on a clean
+clone of 57d3a36 on 2026-12-25, with the drawn comparator extracted and the
+other blocks as schematics, at the nominal device models unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,10 @@ the nominal device models unless stated.
      - After decision k (k = 0 to 8) DAC bit 8 - k moves on the same falling
        edge. Decision 9 moves nothing.
      - Covered by the adc bench (five DC codes, rows dc_codes_typical and
-       dc_codes). The logic testbench against floor(512 + V / LSB) waits for
-       the logic bench.
+       dc_codes), and by the logic bench, whose Verilator testbench checks
+       DOUT against floor(512 + V / LSB) at -0.8, -0.4, 0, +0.3, +0.4 and
+       +0.8 V, both ends of full scale and on and beside code edges (row
+       logic_bench, 0 failures of 775 checks).
    * - R2
      - A successive-approximation trim stops on the last code before the
        flip and leaves up to a whole step.
@@ -76,8 +78,10 @@ the nominal device models unless stated.
      - A sampler on-resistance of 2 kOhm gave THD worse than -72 dBc.
      - serious
      - Ron at most 500 Ohm over 0.15 to 1.05 V with body effect at ss_cold.
-     - Covered by the sampler bench (ron_max_ohm, thd_db at every corner).
-       The model's SNDR row waits for the Python model.
+     - Covered by the sampler bench (ron_max_ohm, thd_db at every corner)
+       and by the model bench's SNDR row, which takes the sampler's
+       harmonics from its own sampler deck (60.4 dB at ff_hot, the lowest
+       corner).
    * - R7
      - The CI estimate counted only the whole-circuit benches.
      - serious
@@ -180,8 +184,10 @@ the nominal device models unless stated.
        a mismatch sample (21 transients of its 82), and the restart run at
        a 1 ns step (the same codes as at 0.5 ns).
      - The README's bench table gives each bench's CPU time and run
-       count. The whole CI took 18 min 37 s on 8 cores and 112 CPU-min,
-       within the 20 minutes and 160 CPU-min aimed at.
+       count. The whole CI took 18 min 37 s on 8 cores and 112 CPU-min on
+       85b6db4, within the 20 minutes and 160 CPU-min aimed at, and
+       20 min 51 s and 126 CPU-min on 57d3a36 with the model, logic and
+       flow added.
    * - D3
      - 3 of 30 comparator runs were void on "timestep too small" at node
        vdd, which had 1 Ohm, a 2 pF bench capacitor and no decoupling of
@@ -244,14 +250,20 @@ the nominal device models unless stated.
      - serious
      - A stated linear stand-in for the integration phase, labelled an
        estimate.
-     - Waits for the Python model.
+     - Covered by the model bench: the input pair and tail switch taken
+       from the netlist, clock high, X nodes held 0.2 V below the supply,
+       weighted by the integrator's window over the integration time of a
+       decision transient. It prints 140, 99 and 198 uV rms over 0.61,
+       1.07 and 0.45 ns at tt, ss_cold and ff_hot.
    * - E4
      - The CI budget left the model, agreement run, flow and their faults
        no room if the layout work ended at 30 minutes.
      - serious
-     - The configurations run side by side, and the CPU time is held to
-       160 CPU-min.
-     - CI time at each landing (README): 18 min 37 s and 112 CPU-min.
+     - The configurations run side by side, the CPU time was held to
+       160 CPU-min before the model and logic came in, and the model's decks
+       take about 2 CPU-min a corner.
+     - CI time at each landing (README): 20 min 51 s and 126 CPU-min with
+       the model, agreement run, logic bench, flow and five faults in.
    * - E5
      - The plan dropped Metal1's parallel-run condition, so a 0.20 um gap
        beside a 0.4 um line over a 0.9 um run, which the kit allows, would

@@ -16,9 +16,12 @@ series coupling capacitor on each latch output, the two banks on
 complementary codes, while a shorting network ties both comparator inputs to
 common mode. The macro carries its own supply decoupling, two 21 pF tiles of
 a MOS capacitor under a cap_cmim. The comparator with its trim banks is drawn
-(135.6 by 109.0 um) and signed off on its extracted netlist. A SystemVerilog sequencer finds the trim code by successive
-approximation on majority votes of five strobes, holds it, and then converts
-continuously.
+(135.6 by 109.0 um) and signed off on its extracted netlist. A
+SystemVerilog sequencer finds the trim code by successive approximation on
+majority votes of five strobes, holds it, and then converts continuously. A
+Python model, whose parameters come from its own block runs at each corner,
+carries the figures that transistor runs are too long for. The datasheet is
+doc/datasheet.md.
 
 ## 1 Block diagram
 
@@ -38,8 +41,8 @@ continuously.
 ## 2 Results
 
 The figures below come from one whole sign-off run as CI makes it (`.ci/run`
-on a clean clone of commit 85b6db4 on 2026-12-25, with an empty HOME). It
-took 18 min 37 s on 8 cores and 112 CPU-minutes. Each row is given at the
+on a clean clone of commit 57d3a36 on 2026-12-25, with an empty HOME). It
+took 20 min 51 s on 8 cores and 126 CPU-minutes. Each row is given at the
 nominal device models unless a range over mismatch samples is given. The
 source column says which netlist the figure comes from: "extracted
 comparator" means that the drawn comparator's extraction, with its parallel
@@ -71,6 +74,14 @@ reason.
 | restart_trim | restart.trim_difference | at most 1 code, at ss_cold | not run | 0 | not run | extracted comparator (merged), others schematic |
 | restart_cycles | restart.cycles | at most 64, at ss_cold | not run | 61 | not run | extracted comparator (merged), others schematic |
 | short_settling | plates.settle_ns | at most 625 ns | 109 | 331 | 77 | extracted comparator (merged), others schematic |
+| sndr, sndr_stretch | model.sndr_db | at least 56 dB, stretch 58.5 dB | 60.6 | 60.7 | 60.4 | model, parameters from the extracted comparator and schematics |
+| dnl_yield | model.dnl_yield_pct | at least 95 % | 100 | 100 | 100 | model, parameters from the extracted comparator and schematics |
+| model_agreement | agreement.code_diff_lsb | at most 1 LSB, at tt | 1 | not run | not run | model against the extracted comparator and schematics |
+| logic_bench | logic.failures | at most 0 | 0 | - | - | RTL in Verilator |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 | - | - | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | at least 0, slow corner, 5 % derate | 9.92 | - | - | routed sequencer |
+| flow_hold_slack | flow.hold_slack_ns | at least 0, fast corner, 5 % derate | 0.098 | - | - | routed sequencer |
+| flow_violations | flow.violations | at most 0 | 0 | - | - | routed sequencer |
 | latchup_ties | rules.lu_b_violations | at most 0 | 0 | - | - | drawn comparator |
 | wide_line_spacing | rules.wide_space_violations | at most 0 | 0 | - | - | drawn comparator |
 
@@ -82,10 +93,20 @@ LVS (577 devices and 15 ports), covers 14,781 um² and carries 1,267 fF of
 wiring. OUTA carries 24.56 fF of wiring and OUTB 24.34 fF, a difference of
 0.21 fF or 0.14 mean trim steps. All 30 mismatch runs of the comparator bench
 and of the calibration bench measured. The trim's change with supply and the
-step ratio at ff_hot miss their limits and stand on the pending list,
-together with the rows whose benches are not built yet. The trim figures
+step ratio at ff_hot miss their limits and stand on the pending list. The trim figures
 come from the extraction only: the schematic, without the banks' wiring,
 gives a range of 265 mV and steps of up to 10.8 mV at tt.
+
+The model's parameters come from its own decks at each corner: the DAC's
+capacitors as the netlist draws them, the plates' other loads, the sampler's
+harmonics, the comparator's trip at four trim codes and with CAL high, and
+its noise, an estimate from .noise on a linear stand-in of the integration
+phase (140, 99 and 198 uV rms at tt, ss_cold and ff_hot). The agreement run
+converts the five DC inputs to 56, 284, 512, 739 and 967 on the transistors
+and to 56, 284, 511, 739 and 967 on the model, where 0 V lies on the edge
+between 511 and 512. The sequencer's testbench makes 775 checks, and the
+routed sequencer draws 155 uW at tt by OpenSTA's report, beside the macro's
+24.4 uW (doc/datasheet.md, section 7).
 
 Outside CI, `make crossings` ran the sampler, comparator, trim, calibration
 and adc benches once at each corner crossing that the specification's ranges
@@ -95,14 +116,15 @@ bcs passives, and its largest step reaches 1.51 mV at ff, 125 C and 1.08 V.
 Both stand on the pending list with the step ratio and the trim's change with
 supply at the crossings.
 
-In that run the two configurations' simulations took 15 min 18 s side by
-side, and the planted faults 2 min 32 s after them.
+In that run the two configurations' simulations took 16 min 34 s side by
+side, and the planted faults 3 min 18 s after them.
 
 ## 3 Getting started
 
-The macro needs ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. The first command sets up the machine and converts the five DC
+The macro needs ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Python 3 with NumPy,
+gdstk and pytest (matplotlib for the datasheet's curves), the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The first command sets up the machine and converts the five DC
 inputs on the whole circuit at the typical corner, printing each code. The
 second runs the tests exactly as CI does.
 
@@ -115,7 +137,10 @@ make setup adc
 signoff/ side by side: signoff/nagcalsar.toml, which holds every row of the
 specification on the whole macro, and signoff/comparator.toml, which signs off
 the drawn comparator. `make crossings` runs each block's shortest bench at
-the corner crossings outside CI and writes doc/crossings.md. Only a run
+the corner crossings outside CI and writes doc/crossings.md. `make
+model-long` runs the model's long spectrum and DNL at every corner into
+doc/model_long.md, `make datasheet` draws the datasheet's curves, and `make
+flow` routes the sequencer by hand. Only a run
 whose last line reads SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list, signoff/pending, which CI
 prints. A run that ends in SIGNOFF FAIL fails CI.
@@ -138,9 +163,14 @@ comparator extracted, and the number of runs that one sign-off run makes.
 | restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion | 3 min 4 s at ss_cold | 1, and 1 for a fault |
 | plates | benches/plates.sp | top-plate capacitance by contributor, shorting network settling | 13 s | 3 |
 | rules | layout/rules.py (script) | LU.b and wide-line spacing violations of the drawn comparator | 1 s | 1 |
+| model | model/bench.py (script with its decks in model/decks/) | the model's parameters from its own block runs, then SNDR, DNL yield and the model's own figures | 1 min 56 s | 3, and 3 for a fault |
+| agreement | model/agreement.py (script) | the adc deck's five DC codes on the transistors and on the model | 5 min 51 s | 1 |
+| logic | verif/run.py (script) | failures of the Verilator testbench, unknown outputs of the Icarus reset test | 14 s | 1, and 1 for a fault |
+| flow | flow/run.sh (script) | setup and hold slack, violations and power of the routed sequencer | 1 min 29 s on two threads | 1 |
 | comparator (signoff/comparator.toml) | benches/trim_range.sp | trim range on Magic's whole netlist of the drawn comparator | 2 min 30 s | 3 |
+| sweep, outside CI | benches/trim_sweep.sp | trip point at 18 trim codes for the datasheet (`make datasheet`) | about 4 min | none |
 
-Three faults are planted by the sign-off run, each a patch in tests/faults/
+Five faults are planted by the sign-off run, each a patch in tests/faults/
 applied to a copy of the project. They are listed in the following table.
 
 | Fault | Patch | Caught by |
@@ -148,6 +178,8 @@ applied to a copy of the project. They are listed in the following table.
 | gate-drive PMOS of the sampler with its well on VDD | sampler_drive_well.patch | sampler bench, row sampler_distortion at ss_cold |
 | one bit-6 row of trim bank A given to bank B in the layout script | row_bank_swapped.patch | LVS of the drawn comparator |
 | shorting network enabled by the sampling clock's buffer instead of CAL's | short_enable_net.patch | not caught, a listed miss (Design failures, section 20) |
+| drawn length of half a of DAC bit 7 with two digits swapped (2.529 for 2.259 um) | cdac_length_digits.patch | model bench, row sndr (34.7 dB at tt in a trial run) |
+| majority vote taken with > for >= | majority_threshold.patch | logic bench, row logic_bench (78 failures in a trial run) |
 
 The comparator and trim benches run the comparator alone with its trim
 banks, the shorting network and the interface cells. The calibration, adc and
@@ -182,9 +214,12 @@ The files of the macro are listed in the table below.
 | Path | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block: sampler, cdac, comparator, input_short, decap, sar_core |
-| rtl/sar_sequencer.sv | sequencer logic |
+| rtl/ | sequencer logic and the strobe's clock gate |
+| model/ | the Python model, its parameter decks and bench, the agreement bench, the long run and the datasheet plots |
+| verif/ | the sequencer's Verilator testbench with its behavioural comparator and DAC, and the Icarus reset test |
+| flow/ | the sequencer's configuration, constraints and script for the kit's OpenROAD flow |
 | layout/ | the comparator's layout script, its PCell run and picture, the merge of the extraction and the rule script |
 | benches/ | ngspice decks, the d_cosim wrapper of the sequencer, the figure scripts, the crossings configuration and script |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
-| tests/ | pytest tests of the figure, wiring, merge and rule scripts and of the sequencer in d_cosim; planted faults in tests/faults/ |
-| doc/ | design review table, design failures, corner crossings (generated) and the layout picture |
+| tests/ | pytest tests of the figure, wiring, merge, rule, model and parameter scripts, of the logic benches' counting and of the sequencer in d_cosim; planted faults in tests/faults/ |
+| doc/ | datasheet with its curves, design review table, design failures, corner crossings and long model run (both generated) and the layout picture |

@@ -243,6 +243,14 @@ grounded Metal5 between plates of one bank, is the next step. The schematic
 no longer predicts the trim (265 mV of range at tt), so every trim figure in
 the documents comes from the extraction.
 
+The trim sweep (benches/trim_sweep.sp, 18 codes on the extracted comparator,
+2026-12-25) shows that the carry is not the only cause. The trip moves by
+0.72 mV a code over the first 16 codes at tt and 0.86 at ff_hot, against 0.49
+and 0.59 around the middle, so the series law alone bends the steps by about
+1.47 from end to middle at both corners. With the end code's own step of
+1.19 mV and the carry's 0.50 mV at ff_hot, the ratio of 1.5 needs both a
+flatter series law and a carry correction that follows the wiring.
+
 ## 20 Restart rows blind to a shorting network that never closes (open)
 
 The planted fault that wires the shorting network's enable to the sampling
@@ -280,3 +288,38 @@ The first plates bench computed the DAC unit from its area and perimeter
 alone, which left out the capacitor's temperature term and put the excess
 capacitance at ss_cold and ff_hot off by 4 to 5 fF. The bench now measures one
 unit in the same deck, so the unit and the plates share every corner term.
+
+## 23 Sequencer clock tree over its fanout limit
+
+The first routed sequencer had the clock root buffer driving 16 loads against
+the kit's fanout limit of 8. With 100 um between buffers the flow left the
+upper levels of this small tree unbuffered. CTS_BUF_DISTANCE is 50 um now, and
+the flow bench counts fanout, slew and capacitance limits among its
+violations. The clock's power rose from 138 to 155 uW at tt, and the hold
+slack at the fast corner fell from 0.102 to 0.098 ns.
+
+## 24 Kit clock gate marked do-not-use
+
+STROBE was the clock ANDed with an enable, an untimed path for the flow. It
+now leaves through the kit's latch-based clock gate, sg13g2_lgcp_1, behind a
+wrapper (rtl/sar_clock_gate.sv) that simulates as the AND gate. The kit marks
+that cell do-not-use in its platform and Liberty, so it is instantiated by
+name. Synthesis keeps it and the flow times its enable check (about 30 ns of
+setup slack). Its characterisation has not been checked here beyond that.
+
+## 25 Model decks
+
+- The first comparator deck of the model bench did not set its bisection time
+  step, so every transient stopped at once. The deck's own check that a row
+  ends inside its search made the bench fail rather than print.
+- The model's trip table is straight between the simulated trips at codes 0,
+  127, 128 and 255. The trim sweep shows the true curve bending, with steps of
+  0.72 mV a code at the ends against 0.49 in the middle at tt, so the model's
+  residual would be coarse near the ends of the range. The model's start-ups
+  end at code 127 at every corner, where the carry step is simulated.
+- The trim sweep first listed code 128 twice and dropped 240. The code list
+  now skips 128 after adding 127.
+- The sampler deck at a steady supply gives harmonics near -130 dBc, below the
+  simulation's own floor of about -98 dBc in the held samples. The model then
+  carries no sampler distortion worth its name. The sampler bench's figure
+  under supply ripple (-80.7 dB at ss_cold) is the one that bounds it.
