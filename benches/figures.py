@@ -146,6 +146,11 @@ def restart(capture, vdd):
     return first, trim_code(capture, vdd), calibration_cycles(capture, vdd)
 
 
+def saturated(code):
+    """1 for a trim code at either end of its range, where the offset may lie beyond it."""
+    return int(code in (0, 255))
+
+
 # ------------------------------------------------------------------------------
 # Conversions
 # ------------------------------------------------------------------------------
@@ -214,6 +219,7 @@ def main(argv):
         print(f"trim_first = {first}")
         print(f"trim_second = {second}")
         print(f"trim_difference = {abs(first - second)}")
+        print(f"saturated = {saturated(first) + saturated(second)}")
         print(f"cycles = {cycles}")
         return
     bits = [f"v(dout{bit})" for bit in range(10)]

@@ -241,10 +241,11 @@ other blocks as schematics, at the nominal device models unless stated.
        reset in cycle 15 of a full-scale conversion, in one run, and
        compares the two trim codes.
      - Restart bench at ss_cold (restart_trim at most 1 code,
-       restart_cycles at most 64). The planted fault that wires the
-       shorting network's enable to the sampling clock spoils both
-       calibrations alike and is not caught, a listed miss (Design
-       failures, section 20).
+       restart_cycles at most 64, restart_saturated at most 0). The planted
+       fault that wires the shorting network's enable to the sampling clock
+       spoils both calibrations alike, so restart_trim does not catch it (a
+       listed miss), and restart_saturated does (Design failures, section
+       20).
    * - E3
      - .noise on the StrongARM itself gives nothing usable.
      - serious

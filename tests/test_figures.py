@@ -159,7 +159,14 @@ def test_restart_difference_in_either_order(tmp_path, first, second):
     assert figure(done, "trim_first") == first
     assert figure(done, "trim_second") == second
     assert figure(done, "trim_difference") == 2
+    assert figure(done, "saturated") == 0
     assert figure(done, "cycles") == 5
+
+
+@pytest.mark.parametrize("first, second, ends", [(0, 0, 2), (131, 255, 1), (255, 1, 1), (1, 254, 0)])
+def test_restart_counts_codes_at_the_ends(tmp_path, first, second, ends):
+    done = run(tmp_path, "restart", write(tmp_path / "capture.txt", restart_capture(first, second)))
+    assert figure(done, "saturated") == ends
 
 
 def test_restart_without_a_second_reset_fails(tmp_path):

@@ -73,6 +73,7 @@ reason.
 | ripple_oxide | ripple.oxide_max_v | at most 1.65 V | 1.155 | 1.081 | 1.221 | extracted comparator (merged), others schematic |
 | restart_trim | restart.trim_difference | at most 1 code, at ss_cold | not run | 0 | not run | extracted comparator (merged), others schematic |
 | restart_cycles | restart.cycles | at most 64, at ss_cold | not run | 61 | not run | extracted comparator (merged), others schematic |
+| restart_saturated | restart.saturated | at most 0, at ss_cold | not run | 0 | not run | extracted comparator (merged), others schematic |
 | short_settling | plates.settle_ns | at most 625 ns | 109 | 331 | 77 | extracted comparator (merged), others schematic |
 | sndr, sndr_stretch | model.sndr_db | at least 56 dB, stretch 58.5 dB | 60.6 | 60.7 | 60.4 | model, parameters from the extracted comparator and schematics |
 | dnl_yield | model.dnl_yield_pct | at least 95 % | 100 | 100 | 100 | model, parameters from the extracted comparator and schematics |
@@ -160,7 +161,7 @@ comparator extracted, and the number of runs that one sign-off run makes.
 | calibration | benches/calibration.sp | residual offset, cycles and trim code after a one-cycle reset | 53 s | 33 |
 | adc | benches/adc.sp | codes of five DC inputs, power of each pin | 5 min | 3 |
 | ripple | benches/ripple.sp | code shift and oxide stress under supply ripple | 6 min 30 s | 3 |
-| restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion | 3 min 4 s at ss_cold | 1, and 1 for a fault |
+| restart | benches/restart.sp | trim codes of a clean calibration and of one after a reset in mid-conversion, and how many end at 0 or 255 | 3 min 4 s at ss_cold | 1, and 2 for faults |
 | plates | benches/plates.sp | top-plate capacitance by contributor, shorting network settling | 13 s | 3 |
 | rules | layout/rules.py (script) | LU.b and wide-line spacing violations of the drawn comparator | 1 s | 1 |
 | model | model/bench.py (script with its decks in model/decks/) | the model's parameters from its own block runs, then SNDR, DNL yield and the model's own figures | 1 min 56 s | 3, and 3 for a fault |
@@ -170,14 +171,15 @@ comparator extracted, and the number of runs that one sign-off run makes.
 | comparator (signoff/comparator.toml) | benches/trim_range.sp | trim range on Magic's whole netlist of the drawn comparator | 2 min 30 s | 3 |
 | sweep, outside CI | benches/trim_sweep.sp | trip point at 18 trim codes for the datasheet (`make datasheet`) | about 4 min | none |
 
-Five faults are planted by the sign-off run, each a patch in tests/faults/
+Six faults are planted by the sign-off run, each a patch in tests/faults/
 applied to a copy of the project. They are listed in the following table.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | gate-drive PMOS of the sampler with its well on VDD | sampler_drive_well.patch | sampler bench, row sampler_distortion at ss_cold |
 | one bit-6 row of trim bank A given to bank B in the layout script | row_bank_swapped.patch | LVS of the drawn comparator |
-| shorting network enabled by the sampling clock's buffer instead of CAL's | short_enable_net.patch | not caught, a listed miss (Design failures, section 20) |
+| shorting network enabled by the sampling clock's buffer instead of CAL's | short_enable_net.patch | restart_trim: not caught, a listed miss (Design failures, section 20) |
+| the same patch, a second entry (short_enable_net_ends) | short_enable_net.patch | restart bench, row restart_saturated (both calibrations end at code 0) |
 | drawn length of half a of DAC bit 7 with two digits swapped (2.529 for 2.259 um) | cdac_length_digits.patch | model bench, row sndr (34.7 dB at tt in a trial run) |
 | majority vote taken with > for >= | majority_threshold.patch | logic bench, row logic_bench (78 failures in a trial run) |
 

@@ -251,7 +251,7 @@ and 0.59 around the middle, so the series law alone bends the steps by about
 1.19 mV and the carry's 0.50 mV at ff_hot, the ratio of 1.5 needs both a
 flatter series law and a carry correction that follows the wiring.
 
-## 20 Restart rows blind to a shorting network that never closes (open)
+## 20 Restart rows blind to a shorting network that never closes
 
 The planted fault that wires the shorting network's enable to the sampling
 clock's buffer was caught by restart_trim while the comparator was a
@@ -264,6 +264,13 @@ the offset that the comparator bench finds, or TRIM_SATURATED low after
 calibration, would catch it. The sampler's planted fault (the gate-drive
 PMOS's well on VDD, distortion -71.5 dB at ss_cold) is the circuit fault that
 the run catches.
+
+The restart run now also prints how many of its two calibrations end at code
+0 or 255, where the offset may lie beyond the trim's range, and the row
+restart_saturated holds that to 0 at ss_cold. On the capture of the fault's
+run the count is 2, against 0 on the unchanged macro. The same patch is
+planted a second time against that row, and the first entry, against
+restart_trim, stays in as a listed miss.
 
 ## 21 Drawing the comparator
 
