@@ -16,7 +16,7 @@ run that covers it. "Covered" means that the named bench is in CI now and
 runs at every corner its row names, on the schematic. Figures in the
 failing-case column come from the reviews' arithmetic. Figures in the
 test-or-run column come from the whole sign-off run that CI made on a clean
-clone of 57d3a36 on 2026-12-25, with the drawn comparator extracted and the
+clone of 1be1f20 on 2026-12-25, with the drawn comparator extracted and the
 other blocks as schematics, at the nominal device models unless stated.
 
 .. list-table::
@@ -186,7 +186,7 @@ other blocks as schematics, at the nominal device models unless stated.
      - The README's bench table gives each bench's CPU time and run
        count. The whole CI took 18 min 37 s on 8 cores and 112 CPU-min on
        85b6db4, within the 20 minutes and 160 CPU-min aimed at, and
-       20 min 51 s and 126 CPU-min on 57d3a36 with the model, logic and
+       24 min 0 s and 138 CPU-min on 1be1f20 with the model, logic and
        flow added.
    * - D3
      - 3 of 30 comparator runs were void on "timestep too small" at node
@@ -263,8 +263,9 @@ other blocks as schematics, at the nominal device models unless stated.
      - The configurations run side by side, the CPU time was held to
        160 CPU-min before the model and logic came in, and the model's decks
        take about 2 CPU-min a corner.
-     - CI time at each landing (README): 20 min 51 s and 126 CPU-min with
-       the model, agreement run, logic bench, flow and five faults in.
+     - CI time at each landing (README): 24 min 0 s and 138 CPU-min on
+       1be1f20, with the model, agreement run, logic bench, flow and six
+       faults in.
    * - E5
      - The plan dropped Metal1's parallel-run condition, so a 0.20 um gap
        beside a 0.4 um line over a 0.9 um run, which the kit allows, would

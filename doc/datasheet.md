@@ -71,7 +71,7 @@ following table, in cycles of the conversion.
 ## 4 Characteristics
 
 The figures of the table below come from the whole sign-off run that CI made
-on a clean clone of commit 57d3a36 on 2026-12-25 (`.ci/run`), unless the
+on a clean clone of commit 1be1f20 on 2026-12-25 (`.ci/run`), unless the
 source column names another run. "Extracted comparator" means that the drawn
 comparator's extraction, with its parallel devices merged, stands in for the
 comparator while the other blocks are schematics. The corners are tt (1.2 V,
@@ -89,7 +89,7 @@ comparator while the other blocks are schematics. The corners are tt (1.2 V,
 | Change of a 30 mV trim with supply | vdd_min to vdd_max | 12 mV/V | 19.7 (missed) | 10.3 | 32.4 (missed) | extracted comparator |
 | Comparator decision | half-LSB input | 12 ns | 3.33 | 6.17 | 2.48 | extracted comparator |
 | Calibration | reset release to CAL_DONE | 64 cycles | 61 | 61 | 61 | extracted comparator |
-| Calibration after a reset in cycle 15 | trim code difference, cycles | 1 code, 64 cycles | | 0, 61 | | extracted comparator |
+| Calibration after a reset in cycle 15 | trim code difference, cycles, calibrations ending at code 0 or 255 | 1 code, 64 cycles, none | | 0, 61, 0 | | extracted comparator |
 | DC code error | -0.8, -0.4, 0, +0.4, +0.8 V | ±2 LSB | 0.5 | 0.5 | 0.5 | extracted comparator |
 | Code shift under supply ripple | 60 mV square, 5.3 MHz, 1 ns edges, mid-scale, 8 conversions | ±1 LSB | 0 | 0 | 0 | extracted comparator |
 | Power | 1 MS/s, VDD and references | 200 µW | 24.4 | | | extracted comparator |
@@ -186,8 +186,9 @@ Power at 1 MS/s and tt is 24.4 µW on the transistors, counted at each pin as
 drawn: 9.82 µW from VDD, 12.65 µW from VREFP, 1.93 µW sunk by VREFN and none
 from VCM. The sequencer's logic is not in that figure, because it runs in
 Verilator during the transistor runs. OpenSTA's report on the routed
-sequencer at the typical Liberty corner gives 155 µW at 16 MHz, most of it in
-the clock tree, with DEC toggling at half the clock rate (flow bench).
+sequencer at the typical Liberty corner gives 155 µW at 16 MHz, half of it
+in the flip-flops and 29 % in the clock tree, with DEC toggling at half the
+clock rate (flow bench).
 
 ## 8 Layout
 
@@ -211,6 +212,6 @@ The figures above come from these runs.
 
 | Run | Command | Source of the figures |
 |---|---|---|
-| Sign-off run of commit 57d3a36 | `.ci/run` on a clean clone | section 4, the flow's slack and violations |
+| Sign-off run of commit 1be1f20 | `.ci/run` on a clean clone | section 4, the flow's slack, violations and power |
 | Datasheet runs | `make datasheet` at commit 4efa725 on 2026-12-25 (model bench at every corner, trim sweep and agreement at tt) | sections 5 and 6, the plots |
 | Long model run | `make model-long` at commit 4efa725 | doc/model_long.md |
