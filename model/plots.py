@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model.calibration import trim
-from model.converter import (SNDR_CYCLES, SNDR_SAMPLES, convert, dnl_draws, figures, load_parameters,
+from model.converter import (SNDR_CYCLES, SNDR_SAMPLES, convert, dnl_draws, load_parameters,
                              sine_inputs, transition_levels)
 from model.dac import drawn, nominal
 from model.measure import sndr_db
@@ -89,10 +89,10 @@ def record_codes(parameters, seed=1):
 
 
 def spectrum_plot(records):
-    worst = min(records, key=lambda corner: figures(records[corner])["sndr_db"])
-    parameters = records[worst]
-    codes = np.asarray(record_codes(parameters), dtype=float).ravel()
-    sndr = sndr_db(codes, SNDR_SAMPLES, SNDR_CYCLES)
+    codes = {corner: np.asarray(record_codes(parameters), dtype=float).ravel() for corner, parameters in records.items()}
+    sndrs = {corner: sndr_db(record, SNDR_SAMPLES, SNDR_CYCLES) for corner, record in codes.items()}
+    worst = min(sndrs, key=sndrs.get)
+    parameters, codes, sndr = records[worst], codes[worst], sndrs[worst]
     spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     spectrum /= spectrum[SNDR_CYCLES]
     frequency = np.arange(len(spectrum)) * parameters.rate_hz / SNDR_SAMPLES
