@@ -98,16 +98,19 @@ step ratio at ff_hot miss their limits and stand on the pending list. The trim f
 come from the extraction only: the schematic, without the banks' wiring,
 gives a range of 265 mV and steps of up to 10.8 mV at tt.
 
-The model's parameters come from its own decks at each corner: the DAC's
-capacitors as the netlist draws them, the plates' other loads, the sampler's
-harmonics, the comparator's trip at four trim codes and with CAL high, and
-its noise, an estimate from .noise on a linear stand-in of the integration
-phase (140, 99 and 198 uV rms at tt, ss_cold and ff_hot). The agreement run
-converts the five DC inputs to 56, 284, 512, 739 and 967 on the transistors
-and to 56, 284, 511, 739 and 967 on the model, where 0 V lies on the edge
-between 511 and 512. The sequencer's testbench makes 775 checks, and the
-routed sequencer draws 155 uW at tt by OpenSTA's report, beside the macro's
-24.4 uW (doc/datasheet.md, section 7).
+In the same sign-off run, the model's parameters came from its own decks at
+each corner, on the extracted comparator and the other blocks' schematics: the
+DAC's capacitors as the netlist draws them, the plates' other loads, the
+sampler's harmonics, the comparator's trip at four trim codes and with CAL
+high, and its noise, an estimate from .noise on a linear stand-in of the
+integration phase (140, 99 and 198 uV rms at tt, ss_cold and ff_hot). The
+agreement run converts the five DC inputs to 56, 284, 512, 739 and 967 on the
+transistors and to 56, 284, 511, 739 and 967 on the model, where 0 V lies on
+the edge between 511 and 512 (the agreement bench, model against extracted
+comparator and schematics). The sequencer's testbench made 775 checks on the
+RTL, and the routed sequencer draws 155 uW at tt by OpenSTA's report in the
+flow bench, beside the macro's 24.4 uW from the adc bench (doc/datasheet.md,
+section 7).
 
 Outside CI, `make crossings` ran the sampler, comparator, trim, calibration
 and adc benches once at each corner crossing that the specification's ranges
@@ -169,7 +172,7 @@ comparator extracted, and the number of runs that one sign-off run makes.
 | logic | verif/run.py (script) | failures of the Verilator testbench, unknown outputs of the Icarus reset test | 14 s | 1, and 1 for a fault |
 | flow | flow/run.sh (script) | setup and hold slack, violations and power of the routed sequencer | 1 min 29 s on two threads | 1 |
 | comparator (signoff/comparator.toml) | benches/trim_range.sp | trim range on Magic's whole netlist of the drawn comparator | 2 min 30 s | 3 |
-| sweep, outside CI | benches/trim_sweep.sp | trip point at 18 trim codes for the datasheet (`make datasheet`) | about 4 min | none |
+| sweep, outside CI | benches/trim_sweep.sp | trip point at 18 trim codes for the datasheet (`make datasheet`) | 3 min 28 s | none |
 
 Six faults are planted by the sign-off run, each a patch in tests/faults/
 applied to a copy of the project. They are listed in the following table.

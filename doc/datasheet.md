@@ -212,6 +212,6 @@ The figures above come from these runs.
 
 | Run | Command | Source of the figures |
 |---|---|---|
-| Sign-off run of commit 1be1f20 | `.ci/run` on a clean clone | section 4, the flow's slack, violations and power |
-| Datasheet runs | `make datasheet` at commit 4efa725 on 2026-12-25 (model bench at every corner, trim sweep and agreement at tt) | sections 5 and 6, the plots |
+| Sign-off run of commit 1be1f20 | `.ci/run` on a clean clone | section 4 (extracted comparator, schematics and model as its source column says); section 7, the comparator's area (drawn layout), the sequencer's die and power (flow bench) and the macro's power by pin (adc bench, extracted comparator); section 8, the wiring of OUTA and OUTB (extracted comparator) and the flow's slack and violations |
+| Datasheet runs | `make datasheet` at commit 4efa725 on 2026-12-25 (model bench at every corner, trim sweep and agreement at tt) | sections 5 and 6 and the plots: the model's figures (model, parameters from the extracted comparator and schematics) and the trim sweep (extracted comparator) |
 | Long model run | `make model-long` at commit 4efa725 | doc/model_long.md |
