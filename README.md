@@ -69,13 +69,13 @@ which stand on the pending list (ci_cpu_time).
 | decision_time | comparator.decision_ns | at most 12 ns | 3.33 | 6.17 | 2.48 | extracted comparator (merged), others schematic |
 | decision_hold | comparator.hold_errors | at most 0 | 0 | 0 | 0 | extracted comparator (merged), others schematic |
 | trim_supply | trim.trim_supply_mv_per_v | at most 12 mV/V | 19.7 (missed) | 10.4 | 32.4 (missed) | extracted comparator (merged), others schematic |
-| offset_residual | calibration.residual_mv | within ±1.76 mV | -0.293 to 0.248 (10 samples) | -0.017 to 0.197 (10 samples) | -0.205 to 0.370 (10 samples) | extracted comparator (merged), others schematic |
+| offset_residual | calibration.residual_mv | within ±1.76 mV, at the calibration's supply and temperature | -0.293 to 0.248 (10 samples) | -0.017 to 0.197 (10 samples) | -0.205 to 0.370 (10 samples) | extracted comparator (merged), others schematic |
 | calibration_cycles | calibration.cycles | at most 64 | 61 | 61 | 61 | extracted comparator (merged), others schematic |
 | dc_codes_typical, dc_codes | adc.code_error_lsb | at most 2 LSB | 0.5 | 0.5 | 0.5 | extracted comparator (merged), others schematic |
 | power | power.total_uw | at most 200 uW at tt | 60.2 | not judged | not judged | analog on transistors (extracted comparator, merged, others schematic), logic from the kit's tt Liberty with the activity of the same run, checked against transistors by `make logic-transistors` |
 | power_codes | power.code_error_lsb | at most 2 LSB, at tt | 0.056 | not judged | not judged | extracted comparator (merged), others schematic, routed sequencer in Icarus |
 | logic_power | power.logic_uw | at most 40 uW, at tt | 35.5 | not judged | not judged | routed sequencer, kit's tt Liberty, activity of the power bench |
-| supply_ripple | ripple.code_shift_lsb | at most 1 LSB | 0 | 0 | 0 | extracted comparator (merged), others schematic |
+| supply_ripple | ripple.code_shift_lsb | at most 1 LSB, ripple from the end of the first conversion | 0 | 0 | 0 | extracted comparator (merged), others schematic |
 | ripple_oxide | ripple.oxide_max_v | at most 1.65 V | 1.152 | 1.076 | 1.221 | extracted comparator (merged), others schematic |
 | restart_trim | restart.trim_difference | at most 1 code, at ss_cold | not run | 0 | not run | extracted comparator (merged), others schematic |
 | restart_cycles | restart.cycles | at most 64, at ss_cold | not run | 61 | not run | extracted comparator (merged), others schematic |

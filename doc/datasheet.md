@@ -18,8 +18,8 @@ on complementary codes, while a shorting network ties both comparator inputs
 to the common mode. The sequencer finds the trim code by successive
 approximation on majority votes of five strobes, holds it, and then converts
 continuously. The code holds still while the shared supply bounces: under a
-60 mV square ripple a held mid-scale input keeps its code at every corner
-(section 4).
+60 mV square ripple a held mid-scale input stays within 1 LSB of its
+ripple-free code at every corner (section 4).
 
 The macro contains no feedback amplifier and no self-biased block, so no
 stability or start-up figure applies to it. Its bias points are set by the
@@ -52,9 +52,11 @@ the eight trim bits then takes one settling cycle and five strobes, and the
 bit is kept when at least three of the five decisions are high. While CAL is
 high a centring unit moves the trip by half a step, so the search that stops
 on the last code below the flip ends within half a step of zero. CAL_DONE
-rises on the 61st clock edge after release, within the 64 cycles allowed. A
-reset in mid-conversion leaves the top plates apart, and the shorting network
-clears them before the first vote.
+rises on the 61st clock edge after release, within the 64 cycles allowed.
+The trim code is held until the next reset, so the residual offset of
+section 4 holds at the supply and temperature of the calibration. A reset
+recalibrates after either has moved. A reset in mid-conversion leaves the top
+plates apart, and the shorting network clears them before the first vote.
 
 ### 3.2 Conversion
 
@@ -80,7 +82,7 @@ comparator while the other blocks are schematics. The corners are tt (1.2 V,
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Residual offset after calibration | 10 seeds a corner | ±1.76 mV | -0.29 to 0.25 | -0.02 to 0.20 | -0.20 to 0.37 | extracted comparator |
+| Residual offset after calibration | 10 seeds a corner, at the calibration's supply and temperature | ±1.76 mV | -0.29 to 0.25 | -0.02 to 0.20 | -0.20 to 0.37 | extracted comparator |
 | Offset before trim | reset code, 10 seeds | reported | -2.64 to 5.95 | -2.12 to 6.12 | -3.04 to 7.41 | extracted comparator |
 | Trim range, positive and negative | nominal | ±45 mV | +70.4, -71.1 | +54.9, -55.6 | +84.7, -85.2 | extracted comparator |
 | Trim range | Magic's whole netlist, signoff/comparator.toml | 45 mV | 68.0 | 53.9 | 82.0 | extracted comparator |
@@ -91,7 +93,7 @@ comparator while the other blocks are schematics. The corners are tt (1.2 V,
 | Calibration | reset release to CAL_DONE | 64 cycles | 61 | 61 | 61 | extracted comparator |
 | Calibration after a reset in cycle 15 | trim code difference, cycles, calibrations ending at code 0 or 255 | 1 code, 64 cycles, none | | 0, 61, 0 | | extracted comparator |
 | DC code error | -0.8, -0.4, 0, +0.4, +0.8 V | ±2 LSB | 0.5 | 0.5 | 0.5 | extracted comparator |
-| Code shift under supply ripple | 60 mV square, 5.3 MHz, 1 ns edges, mid-scale, 8 conversions | ±1 LSB | 0 | 0 | 0 | extracted comparator |
+| Code shift under supply ripple | 60 mV square, 5.3 MHz, 1 ns edges, ripple from the end of the first conversion, mid-scale, 8 conversions | ±1 LSB | 0 | 0 | 0 | extracted comparator |
 | Power | 1 MS/s, VDD, references and the routed sequencer, +0.4 V | 200 µW | 60.2 | | | analog on transistors (extracted comparator, others schematic), logic from the kit's tt Liberty with the activity of the same run |
 | Sequencer power | the same run | 40 µW | 35.5 | | | routed netlist, tt Liberty |
 | Sampler oxide voltage | rippled supply | 1.65 V | 1.49 | 1.50 | 1.51 | schematic |
